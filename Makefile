@@ -5,7 +5,7 @@ VIN ?= 0.1289
 RTL := rtl/rajca_ctrl.sv rtl/rajca_ctrl_cosim.sv
 COSIM := build/rtl/rajca_ctrl_cosim.so
 
-.PHONY: all rtl convert test logic signoff crossings clean
+.PHONY: all rtl convert test logic signoff crossings gate-lengths clean
 
 all: rtl
 
@@ -24,8 +24,8 @@ convert: rtl
 
 logic:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/rajca_ctrl_tb tests/rajca_ctrl_tb.sv $(RTL)
-	cd build/logic && vvp -n rajca_ctrl_tb
+	iverilog -g2012 -o build/logic/logic_tb benches/logic_tb.sv rtl/rajca_ctrl.sv
+	cd build/logic && vvp -n logic_tb
 
 test: rtl
 	python3 -m pytest -q tests
@@ -35,3 +35,6 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+gate-lengths:
+	python3 scripts/gate_lengths.py rajca

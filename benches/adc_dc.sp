@@ -39,37 +39,43 @@ vtb3 tb3 0 {dvdd*(floor(trim_b/8) - 2*floor(trim_b/16))}
 * second channel's bias input
 xmload2 ibias2 ibias2 0 0 sg13_hv_nmos w=4u l=2u
 
-xadc vinp vinn vrefp vrefn clk track1 track2 xfer2 conv1 conv2 dh dl
+xadc vinp vinn vrefp vrefn clk track1_n track2_n xfer2 conv1 conv2 dh dl
 + ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 ibias2 avdd dvdd 0 rajca
 
 * control logic, co-simulated
 abridge_in [clk rst_n dh dl] [d_clk d_rst_n d_dh d_dl] to_logic
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
-actl [d_clk d_rst_n d_dh d_dl] [d_track1 d_track2 d_xfer2 d_conv1 d_conv2
+actl [d_clk d_rst_n d_dh d_dl] [d_track1_n d_track2_n d_xfer2 d_conv1 d_conv2
 + d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid
 + d_r17 d_r16 d_r15 d_r14 d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0] rajca_ctrl
 .model rajca_ctrl d_cosim simulation="$ROOT/build/rtl/rajca_ctrl_cosim.so" delay=200p
-abridge_out [d_track1 d_track2 d_xfer2 d_conv1 d_conv2 d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid]
-+ [track1 track2 xfer2 conv1 conv2 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] from_logic
+abridge_out [d_track1_n d_track2_n d_xfer2 d_conv1 d_conv2 d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid]
++ [track1_n track2_n xfer2 conv1 conv2 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] from_logic
 .model from_logic dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=300p t_fall=300p input_load=2f
 
-* power over one whole conversion, cycle 0 to cycle 0
-.meas tran p_avdd avg par('-v(avdd)*i(vavdd)') from={10n + 3*tclk} to={10n + 15*tclk}
-.meas tran p_dvdd avg par('-v(dvdd)*i(vdvdd)') from={10n + 3*tclk} to={10n + 15*tclk}
-.meas tran p_refp avg par('-v(refp_src)*i(vrefp_src)') from={10n + 3*tclk} to={10n + 15*tclk}
-.meas tran p_refn avg par('-v(refn_src)*i(vrefn_src)') from={10n + 3*tclk} to={10n + 15*tclk}
-.meas tran p_inp avg par('-v(inp_src)*i(vinp_src)') from={10n + 3*tclk} to={10n + 15*tclk}
-.meas tran p_inn avg par('-v(inn_src)*i(vinn_src)') from={10n + 3*tclk} to={10n + 15*tclk}
-.meas tran p_clk avg par('-v(clk_src)*i(vclk_src)') from={10n + 3*tclk} to={10n + 15*tclk}
-.meas tran power_mw param='(p_avdd + p_dvdd + p_refp + p_refn + p_inp + p_inn + p_clk)*1e3'
-.meas tran vin_applied find par('v(inp_src) - v(inn_src)') at=50n
+* the operating point of the whole converter has nodes that hang on switch
+* junctions alone; 1 Gohm of leakage a node lets it converge
+.option rshunt=1e9
 
-.tran 0.5n {10n + 15*tclk + 30n}
+* reltol of 1e-3 keeps a conversion to about 10 CPU-minutes; the step cap of
+* 5 ns only acts between clock edges
+.option reltol=1e-3
 
 .control
-save avdd dvdd refp_src refn_src inp_src inn_src clk_src vavdd#branch vdvdd#branch vrefp_src#branch vrefn_src#branch vinp_src#branch vinn_src#branch vclk_src#branch
-+ dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-run
+save avdd dvdd refp_src refn_src inp_src inn_src clk_src dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vavdd#branch vdvdd#branch vrefp_src#branch vrefn_src#branch vinp_src#branch vinn_src#branch vclk_src#branch
+
+* 15 clock cycles from reset to the DVALID of the first whole conversion;
+* a .tran line would run the analysis a second time in batch mode
+tran 5n 2540n
+
+* power of every source over one whole conversion, cycle 0 to cycle 0
+let supplied = -v(avdd)*i(vavdd) - v(dvdd)*i(vdvdd) - v(refp_src)*i(vrefp_src) - v(refn_src)*i(vrefn_src) - v(inp_src)*i(vinp_src) - v(inn_src)*i(vinn_src) - v(clk_src)*i(vclk_src)
+meas tran power_w avg supplied from=510n to=2510n
+let power_mw = power_w*1e3
+meas tran vin_applied find v(inp_src) at=50n
+meas tran vin_n find v(inn_src) at=50n
+
+* code read 20 ns after DVALID rises
 meas tran t_valid when v(dvalid)=0.5 rise=1
 let t_read = t_valid + 20e-9
 meas tran b9 find v(dout9) at=$&t_read
@@ -83,9 +89,10 @@ meas tran b2 find v(dout2) at=$&t_read
 meas tran b1 find v(dout1) at=$&t_read
 meas tran b0 find v(dout0) at=$&t_read
 let high = 0.5
-let code = 512*(b9 > high) + 256*(b8 > high) + 128*(b7 > high) + 64*(b6 > high) + 32*(b5 > high) + 16*(b4 > high) + 8*(b3 > high) + 4*(b2 > high) + 2*(b1 > high) + (b0 > high)
-let err_lsb = abs(code - 512 - vin_applied*512)
-let points_per_us = length(time) / (time[length(time) - 1]*1e6)
+let code = 512*(b9 gt high) + 256*(b8 gt high) + 128*(b7 gt high) + 64*(b6 gt high) + 32*(b5 gt high) + 16*(b4 gt high) + 8*(b3 gt high) + 4*(b2 gt high) + 2*(b1 gt high) + (b0 gt high)
+let vin = vin_applied - vin_n
+let err_lsb = abs(code - 512 - vin*512)
+let points_per_us = length(time) / 2.54
 print code err_lsb power_mw points_per_us t_valid
 .endc
 .end

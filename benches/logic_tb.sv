@@ -9,7 +9,7 @@ module logic_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       dh = 1'b0, dl = 1'b1;
-    logic       track1, track2, xfer2, conv1, conv2, dvalid;
+    logic       track1_n, track2_n, xfer2, conv1, conv2, dvalid;
     logic [9:0] dout;
     logic [17:0] raw;
 
@@ -56,7 +56,7 @@ module logic_tb;
         end else begin
             residue = 0.0;
         end
-        phase1_track = track1;
+        phase1_track = !track1_n;
         phase1_conv  = conv1;
         decision = decide(residue);
         #4 {dh, dl} = {decision == 1, decision >= 0};
@@ -75,7 +75,7 @@ module logic_tb;
             next_input = next_input + 1;
             if (next_input < COUNT) vin = inputs[next_input];
         end
-        phase2_track = track2;
+        phase2_track = !track2_n;
         phase2_xfer  = xfer2;
         phase2_conv  = conv2;
         decision = decide(residue);
@@ -109,8 +109,8 @@ module logic_tb;
         bits = 0;
         foreach (dout[i]) if (dout[i] !== 1'b0 && dout[i] !== 1'b1) bits++;
         foreach (raw[i]) if (raw[i] !== 1'b0 && raw[i] !== 1'b1) bits++;
-        if ($isunknown({track1, track2, xfer2, conv1, conv2, dvalid}))
-            bits += $countbits({track1, track2, xfer2, conv1, conv2, dvalid}, 1'bx, 1'bz);
+        if ($isunknown({track1_n, track2_n, xfer2, conv1, conv2, dvalid}))
+            bits += $countbits({track1_n, track2_n, xfer2, conv1, conv2, dvalid}, 1'bx, 1'bz);
         if (bits != 0) $display("logic_tb: %0d unknown output bits %s", bits, when);
         unknowns += bits;
     endtask

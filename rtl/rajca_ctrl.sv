@@ -5,8 +5,8 @@ module rajca_ctrl (
     input  logic        rst_n,
     input  logic        dh,
     input  logic        dl,
-    output logic        track1,
-    output logic        track2,
+    output logic        track1_n,
+    output logic        track2_n,
     output logic        xfer2,
     output logic        conv1,
     output logic        conv2,
@@ -37,16 +37,17 @@ module rajca_ctrl (
         end
     end
 
-    // sequencer and phase-2 modes
+    // sequencer and phase-2 modes; the track modes are active low, so that
+    // every output of the block is low in reset
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             cycle  <= '0;
-            track2 <= 1'b1;
+            track2_n <= 1'b0;
             xfer2  <= 1'b0;
             conv2  <= 1'b0;
         end else begin
             cycle  <= (cycle == LAST) ? 4'd0 : cycle + 4'd1;
-            track2 <= (cycle == LAST) || (cycle < 4'd6);
+            track2_n <= (cycle >= 4'd6) && (cycle < LAST);
             xfer2  <= (cycle == 4'd6);
             conv2  <= (cycle >= 4'd7) && (cycle < LAST);
         end
@@ -55,10 +56,10 @@ module rajca_ctrl (
     // phase-1 modes, half a cycle ahead of the phase they qualify
     always_ff @(negedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            track1 <= 1'b1;
+            track1_n <= 1'b0;
             conv1  <= 1'b0;
         end else begin
-            track1 <= (cycle == LAST) || (cycle < 4'd7);
+            track1_n <= (cycle >= 4'd7) && (cycle < LAST);
             conv1  <= (cycle >= 4'd7) && (cycle < LAST);
         end
     end

@@ -1,4 +1,4 @@
-.subckt rajca vinp vinn vrefp vrefn clk track1 track2 xfer2 conv1 conv2 dh dl
+.subckt rajca vinp vinn vrefp vrefn clk track1_n track2_n xfer2 conv1 conv2 dh dl
 + ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 ibias2 avdd dvdd vss
 
 * bias and reference
@@ -9,9 +9,10 @@ xladder vrefp vrefn vcm vthp vthn vss ref_ladder
 xlsclk clk clk_hv clk_hv_b avdd dvdd vss level_shifter
 xclkgen clk_hv p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b strobe avdd vss clock_gen
 
-* mode signals
-xlst1 track1 track1_hv track1_hv_b avdd dvdd vss level_shifter
-xlst2 track2 track2_hv track2_hv_b avdd dvdd vss level_shifter
+* mode signals; the track modes arrive active low, so the shifter's
+* complement output carries them
+xlst1 track1_n track1_n_hv track1_hv avdd dvdd vss level_shifter
+xlst2 track2_n track2_n_hv track2_hv avdd dvdd vss level_shifter
 xlsx2 xfer2 xfer2_hv xfer2_hv_b avdd dvdd vss level_shifter
 xlsc1 conv1 conv1_hv conv1_hv_b avdd dvdd vss level_shifter
 xlsc2 conv2 conv2_hv conv2_hv_b avdd dvdd vss level_shifter

@@ -1,0 +1,174 @@
+mdac_gain: residue gain of both banks at the held trim codes from two DC levels
+.include $ROOT/spice/mdac_core.sp
+.include $ROOT/spice/trim_held.sp
+
+* supplies and references, fed through 10 ohm
+vdd avdd 0 {vdd}
+vcm_src vcm_s 0 1.65
+rcm vcm_s vcm 10
+vrefp_src vrefp_s 0 2.15
+rrefp vrefp_s vrefp 10
+vrefn_src vrefn_s 0 1.15
+rrefn vrefn_s vrefn 10
+
+* stands in for the constant-gm bias, about 0.62x typical at slow cold, 0.85x at fast cold, 1.35x at slow hot
+bbias avdd ibias i=10u*(temper < 0 ? (v(avdd) < 3.3 ? 0.62 : 0.85) : (temper > 100 ? 1.35 : 1))
+
+xcore inp inn vrefp vrefn vcm ibias outp outn
++ a_in a_in_b a_top a_top_b a_cso a_cso_b a_cfo a_cfo_b a_sum a_sum_b a_dp a_dp_b a_dz a_dz_b a_dn a_dn_b
++ b_top b_top_b b_cso b_cso_b b_cfo b_cfo_b b_sum b_sum_b b_dp b_dp_b b_dz b_dz_b b_dn b_dn_b
++ idle idle_b p1 p1_b p2 p2_b
++ ta0 ta1 ta2 ta3 ta0_b ta1_b ta2_b ta3_b tb0 tb1 tb2 tb3 tb0_b tb1_b tb2_b tb3_b avdd 0 mdac_core
+
+* the two comparators' inputs
+ccomp_p outp 0 60f
+ccomp_n outn 0 60f
+
+* held trim codes
+vta0 ta0 0 {vdd*(trim_a - 2*floor(trim_a/2))}
+vta1 ta1 0 {vdd*(floor(trim_a/2) - 2*floor(trim_a/4))}
+vta2 ta2 0 {vdd*(floor(trim_a/4) - 2*floor(trim_a/8))}
+vta3 ta3 0 {vdd*floor(trim_a/8)}
+vta0b ta0_b 0 {vdd - vdd*(trim_a - 2*floor(trim_a/2))}
+vta1b ta1_b 0 {vdd - vdd*(floor(trim_a/2) - 2*floor(trim_a/4))}
+vta2b ta2_b 0 {vdd - vdd*(floor(trim_a/4) - 2*floor(trim_a/8))}
+vta3b ta3_b 0 {vdd - vdd*floor(trim_a/8)}
+vtb0 tb0 0 {vdd*(trim_b - 2*floor(trim_b/2))}
+vtb1 tb1 0 {vdd*(floor(trim_b/2) - 2*floor(trim_b/4))}
+vtb2 tb2 0 {vdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
+vtb3 tb3 0 {vdd*floor(trim_b/8)}
+vtb0b tb0_b 0 {vdd - vdd*(trim_b - 2*floor(trim_b/2))}
+vtb1b tb1_b 0 {vdd - vdd*(floor(trim_b/2) - 2*floor(trim_b/4))}
+vtb2b tb2_b 0 {vdd - vdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
+vtb3b tb3_b 0 {vdd - vdd*floor(trim_b/8)}
+
+* input, +0.2 V then -0.2 V differential, through 1 kohm per side; it steps while bank A is not tracking
+vinp_src inp_s 0 pwl(0 1.75 300n 1.75 301n 1.55)
+rinp inp_s inp 1k
+vinn_src inn_s 0 pwl(0 1.55 300n 1.55 301n 1.75)
+rinn inn_s inn 1k
+
+* gate drives: per level, bank A tracks, transfers into bank B, bank B amplifies with D = 0, bank A amplifies with D = 0;
+* top and sum open on the early phase, 1.5 ns before the bottom plates, so the bottom-plate charge misses the ota input
+va_in a_in 0 pwl(0.000n {vdd} 82.833n {vdd} 83.333n 0 335.333n 0 335.833n {vdd} 416.167n {vdd}
++ 416.667n 0)
+va_in_b a_in_b 0 pwl(0.000n 0 82.833n 0 83.333n {vdd} 335.333n {vdd} 335.833n 0 416.167n 0
++ 416.667n {vdd})
+va_top a_top 0 pwl(0.000n {vdd} 81.333n {vdd} 81.833n 0 168.667n 0 169.167n {vdd} 248.000n {vdd}
++ 248.500n 0 335.333n 0 335.833n {vdd} 414.667n {vdd} 415.167n 0 502.000n 0
++ 502.500n {vdd} 581.333n {vdd} 581.833n 0)
+va_top_b a_top_b 0 pwl(0.000n 0 81.333n 0 81.833n {vdd} 168.667n {vdd} 169.167n 0 248.000n 0
++ 248.500n {vdd} 335.333n {vdd} 335.833n 0 414.667n 0 415.167n {vdd} 502.000n {vdd}
++ 502.500n 0 581.333n 0 581.833n {vdd})
+va_cso a_cso 0 pwl(0.000n 0 85.333n 0 85.833n {vdd} 166.167n {vdd} 166.667n 0 168.667n 0
++ 169.167n {vdd} 249.500n {vdd} 250.000n 0 418.667n 0 419.167n {vdd} 499.500n {vdd}
++ 500.000n 0 502.000n 0 502.500n {vdd} 582.833n {vdd} 583.333n 0)
+va_cso_b a_cso_b 0 pwl(0.000n {vdd} 85.333n {vdd} 85.833n 0 166.167n 0 166.667n {vdd} 168.667n {vdd}
++ 169.167n 0 249.500n 0 250.000n {vdd} 418.667n {vdd} 419.167n 0 499.500n 0
++ 500.000n {vdd} 502.000n {vdd} 502.500n 0 582.833n 0 583.333n {vdd})
+va_cfo a_cfo 0 pwl(0.000n 0 85.333n 0 85.833n {vdd} 166.167n {vdd} 166.667n 0 168.667n 0
++ 169.167n {vdd} 249.500n {vdd} 250.000n 0 252.000n 0 252.500n {vdd} 332.833n {vdd}
++ 333.333n 0 418.667n 0 419.167n {vdd} 499.500n {vdd} 500.000n 0 502.000n 0
++ 502.500n {vdd} 582.833n {vdd} 583.333n 0 585.333n 0 585.833n {vdd} 666.167n {vdd}
++ 666.667n 0)
+va_cfo_b a_cfo_b 0 pwl(0.000n {vdd} 85.333n {vdd} 85.833n 0 166.167n 0 166.667n {vdd} 168.667n {vdd}
++ 169.167n 0 249.500n 0 250.000n {vdd} 252.000n {vdd} 252.500n 0 332.833n 0
++ 333.333n {vdd} 418.667n {vdd} 419.167n 0 499.500n 0 500.000n {vdd} 502.000n {vdd}
++ 502.500n 0 582.833n 0 583.333n {vdd} 585.333n {vdd} 585.833n 0 666.167n 0
++ 666.667n {vdd})
+va_sum a_sum 0 pwl(0.000n 0 85.333n 0 85.833n {vdd} 164.667n {vdd} 165.167n 0 252.000n 0
++ 252.500n {vdd} 331.333n {vdd} 331.833n 0 418.667n 0 419.167n {vdd} 498.000n {vdd}
++ 498.500n 0 585.333n 0 585.833n {vdd} 664.667n {vdd} 665.167n 0)
+va_sum_b a_sum_b 0 pwl(0.000n {vdd} 85.333n {vdd} 85.833n 0 164.667n 0 165.167n {vdd} 252.000n {vdd}
++ 252.500n 0 331.333n 0 331.833n {vdd} 418.667n {vdd} 419.167n 0 498.000n 0
++ 498.500n {vdd} 585.333n {vdd} 585.833n 0 664.667n 0 665.167n {vdd})
+va_dp a_dp 0 pwl(0.000n 0)
+va_dp_b a_dp_b 0 pwl(0.000n {vdd})
+va_dz a_dz 0 pwl(0.000n 0 252.000n 0 252.500n {vdd} 332.833n {vdd} 333.333n 0 585.333n 0
++ 585.833n {vdd} 666.167n {vdd} 666.667n 0)
+va_dz_b a_dz_b 0 pwl(0.000n {vdd} 252.000n {vdd} 252.500n 0 332.833n 0 333.333n {vdd} 585.333n {vdd}
++ 585.833n 0 666.167n 0 666.667n {vdd})
+va_dn a_dn 0 pwl(0.000n 0)
+va_dn_b a_dn_b 0 pwl(0.000n {vdd})
+vb_top b_top 0 pwl(0.000n {vdd} 81.333n {vdd} 81.833n 0 85.333n 0 85.833n {vdd} 164.667n {vdd}
++ 165.167n 0 252.000n 0 252.500n {vdd} 331.333n {vdd} 331.833n 0 335.333n 0
++ 335.833n {vdd} 414.667n {vdd} 415.167n 0 418.667n 0 419.167n {vdd} 498.000n {vdd}
++ 498.500n 0 585.333n 0 585.833n {vdd} 664.667n {vdd} 665.167n 0)
+vb_top_b b_top_b 0 pwl(0.000n 0 81.333n 0 81.833n {vdd} 85.333n {vdd} 85.833n 0 164.667n 0
++ 165.167n {vdd} 252.000n {vdd} 252.500n 0 331.333n 0 331.833n {vdd} 335.333n {vdd}
++ 335.833n 0 414.667n 0 415.167n {vdd} 418.667n {vdd} 419.167n 0 498.000n 0
++ 498.500n {vdd} 585.333n {vdd} 585.833n 0 664.667n 0 665.167n {vdd})
+vb_cso b_cso 0 pwl(0.000n 0 85.333n 0 85.833n {vdd} 166.167n {vdd} 166.667n 0 252.000n 0
++ 252.500n {vdd} 332.833n {vdd} 333.333n 0 418.667n 0 419.167n {vdd} 499.500n {vdd}
++ 500.000n 0 585.333n 0 585.833n {vdd} 666.167n {vdd} 666.667n 0)
+vb_cso_b b_cso_b 0 pwl(0.000n {vdd} 85.333n {vdd} 85.833n 0 166.167n 0 166.667n {vdd} 252.000n {vdd}
++ 252.500n 0 332.833n 0 333.333n {vdd} 418.667n {vdd} 419.167n 0 499.500n 0
++ 500.000n {vdd} 585.333n {vdd} 585.833n 0 666.167n 0 666.667n {vdd})
+vb_cfo b_cfo 0 pwl(0.000n {vdd} 82.833n {vdd} 83.333n 0 85.333n 0 85.833n {vdd} 166.167n {vdd}
++ 166.667n 0 168.667n 0 169.167n {vdd} 249.500n {vdd} 250.000n 0 252.000n 0
++ 252.500n {vdd} 332.833n {vdd} 333.333n 0 335.333n 0 335.833n {vdd} 416.167n {vdd}
++ 416.667n 0 418.667n 0 419.167n {vdd} 499.500n {vdd} 500.000n 0 502.000n 0
++ 502.500n {vdd} 582.833n {vdd} 583.333n 0 585.333n 0 585.833n {vdd} 666.167n {vdd}
++ 666.667n 0)
+vb_cfo_b b_cfo_b 0 pwl(0.000n 0 82.833n 0 83.333n {vdd} 85.333n {vdd} 85.833n 0 166.167n 0
++ 166.667n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0 250.000n {vdd} 252.000n {vdd}
++ 252.500n 0 332.833n 0 333.333n {vdd} 335.333n {vdd} 335.833n 0 416.167n 0
++ 416.667n {vdd} 418.667n {vdd} 419.167n 0 499.500n 0 500.000n {vdd} 502.000n {vdd}
++ 502.500n 0 582.833n 0 583.333n {vdd} 585.333n {vdd} 585.833n 0 666.167n 0
++ 666.667n {vdd})
+vb_sum b_sum 0 pwl(0.000n 0 168.667n 0 169.167n {vdd} 248.000n {vdd} 248.500n 0 502.000n 0
++ 502.500n {vdd} 581.333n {vdd} 581.833n 0)
+vb_sum_b b_sum_b 0 pwl(0.000n {vdd} 168.667n {vdd} 169.167n 0 248.000n 0 248.500n {vdd} 502.000n {vdd}
++ 502.500n 0 581.333n 0 581.833n {vdd})
+vb_dp b_dp 0 pwl(0.000n 0)
+vb_dp_b b_dp_b 0 pwl(0.000n {vdd})
+vb_dz b_dz 0 pwl(0.000n {vdd} 82.833n {vdd} 83.333n 0 168.667n 0 169.167n {vdd} 249.500n {vdd}
++ 250.000n 0 335.333n 0 335.833n {vdd} 416.167n {vdd} 416.667n 0 502.000n 0
++ 502.500n {vdd} 582.833n {vdd} 583.333n 0)
+vb_dz_b b_dz_b 0 pwl(0.000n 0 82.833n 0 83.333n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0
++ 250.000n {vdd} 335.333n {vdd} 335.833n 0 416.167n 0 416.667n {vdd} 502.000n {vdd}
++ 502.500n 0 582.833n 0 583.333n {vdd})
+vb_dn b_dn 0 pwl(0.000n 0)
+vb_dn_b b_dn_b 0 pwl(0.000n {vdd})
+vidle idle 0 pwl(0.000n {vdd} 82.833n {vdd} 83.333n 0 335.333n 0 335.833n {vdd} 416.167n {vdd}
++ 416.667n 0)
+vidle_b idle_b 0 pwl(0.000n 0 82.833n 0 83.333n {vdd} 335.333n {vdd} 335.833n 0 416.167n 0
++ 416.667n {vdd})
+vp1 p1 0 pwl(0.000n {vdd} 82.833n {vdd} 83.333n 0 168.667n 0 169.167n {vdd} 249.500n {vdd}
++ 250.000n 0 335.333n 0 335.833n {vdd} 416.167n {vdd} 416.667n 0 502.000n 0
++ 502.500n {vdd} 582.833n {vdd} 583.333n 0)
+vp1_b p1_b 0 pwl(0.000n 0 82.833n 0 83.333n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0
++ 250.000n {vdd} 335.333n {vdd} 335.833n 0 416.167n 0 416.667n {vdd} 502.000n {vdd}
++ 502.500n 0 582.833n 0 583.333n {vdd})
+vp2 p2 0 pwl(0.000n 0 85.333n 0 85.833n {vdd} 166.167n {vdd} 166.667n 0 252.000n 0
++ 252.500n {vdd} 332.833n {vdd} 333.333n 0 418.667n 0 419.167n {vdd} 499.500n {vdd}
++ 500.000n 0 585.333n 0 585.833n {vdd} 666.167n {vdd} 666.667n 0)
+vp2_b p2_b 0 pwl(0.000n {vdd} 85.333n {vdd} 85.833n 0 166.167n 0 166.667n {vdd} 252.000n {vdd}
++ 252.500n 0 332.833n 0 333.333n {vdd} 418.667n {vdd} 419.167n 0 499.500n 0
++ 500.000n {vdd} 585.333n {vdd} 585.833n 0 666.167n 0 666.667n {vdd})
+
+.save v(outp) v(outn)
+
+.control
+* the analysis runs here only; a .tran line would repeat it in batch mode
+tran 0.1n 666.667n
+let vd = v(outp) - v(outn)
+
+* each value is taken 2 ns before the phase ends, where the sampling bank's top plate opens
+meas tran transfer_hi find vd at=164.667n
+meas tran bank_b_hi find vd at=248n
+meas tran bank_a_hi find vd at=331.333n
+meas tran transfer_lo find vd at=498n
+meas tran bank_b_lo find vd at=581.333n
+meas tran bank_a_lo find vd at=664.667n
+
+let gain_b = (bank_b_hi - bank_b_lo)/(transfer_hi - transfer_lo)
+let gain_a = (bank_a_hi - bank_a_lo)/(bank_b_hi - bank_b_lo)
+let err_a_pct = abs(gain_a/2 - 1)*100
+let err_b_pct = abs(gain_b/2 - 1)*100
+echo gain_a = $&gain_a
+echo gain_b = $&gain_b
+echo err_a_pct = $&err_a_pct
+echo err_b_pct = $&err_b_pct
+.endc
+.end

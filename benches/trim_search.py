@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CODES = range(16)
+WORKERS = 2
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+HELD = re.compile(r"^\s*\.param\s+trim_a\s*=\s*(\d+)\s+trim_b\s*=\s*(\d+)\s*$", re.MULTILINE)
+
+
+def read_figures(text):
+    """Every 'name = number' line of a simulator log; names that repeat keep the last value."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return figures
+
+
+def best_code(errors):
+    """Code whose gain error (in %, signed or absolute) is smallest in magnitude."""
+    if sorted(errors) != list(CODES):
+        missing = sorted(set(CODES) - set(errors))
+        raise ValueError(f"gain errors missing for codes {missing}")
+    for code, error in errors.items():
+        if not math.isfinite(error):
+            raise ValueError(f"gain error of code {code} is {error}")
+    return min(CODES, key=lambda code: abs(errors[code]))
+
+
+def held_codes(text):
+    match = HELD.search(text)
+    if not match:
+        raise ValueError("no '.param trim_a=N trim_b=M' line in the held trim file")
+    codes = int(match.group(1)), int(match.group(2))
+    if not all(code in CODES for code in codes):
+        raise ValueError(f"held codes {codes} outside 0..15")
+    return codes
+
+
+def code_error(best, held):
+    return max(abs(b - h) for b, h in zip(best, held))
+
+
+def deck(template, code, header, netlist, root):
+    body = template.split("\n", 1)[1]
+    body = body.replace(".include $ROOT/spice/trim_held.sp", f".param trim_a={code} trim_b={code}")
+    body = body.replace("$ROOT", str(root))
+    body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
+    return f"trim_search code {code}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def simulate(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, check=False)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    return run.returncode, run.stdout
+
+
+def main():
+    root = Path.cwd()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        work = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"trim_search: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
+        return 2
+
+    template = (root / "benches" / "mdac_gain.sp").read_text()
+    held = held_codes((root / "spice" / "trim_held.sp").read_text())
+
+    jobs = {code: (work / f"code{code:02d}", deck(template, code, header, netlist, root)) for code in CODES}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs.values())))
+
+    errors = ({}, {})
+    for code, (status, log) in results.items():
+        figures = read_figures(log)
+        if status != 0 or "err_a_pct" not in figures or "err_b_pct" not in figures:
+            print(f"trim_search: simulation of code {code} failed, see {jobs[code][0] / 'run.log'}", file=sys.stderr)
+            return 1
+        errors[0][code] = figures["err_a_pct"]
+        errors[1][code] = figures["err_b_pct"]
+        print(f"code {code:2d}: bank A {figures['err_a_pct']:.5f} %, bank B {figures['err_b_pct']:.5f} % from a gain of two")
+
+    best = tuple(best_code(bank) for bank in errors)
+    print(f"best_code_a = {best[0]}")
+    print(f"best_code_b = {best[1]}")
+    print(f"code_error = {code_error(best, held)}")
+    for name, code in zip("AB", best):
+        if code in (CODES[0], CODES[-1]):
+            print(f"trim_search: the best code of bank {name} is {code}, at the end of the trim range, "
+                  "so the range is too narrow to show a minimum", file=sys.stderr)
+            return 3
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+.param trim_a=8 trim_b=8

@@ -1,0 +1,95 @@
+# Rajca
+
+Rajca is a hard macro for automotive and industrial sensor-interface chips on IHP SG13G2. It is a 10-bit,
+500 kS/s cyclic (algorithmic) analog-to-digital converter that runs from a 3.0 to 3.6 V analog supply at
+-40 to 125 C. One switched-capacitor multiplying DAC (MDAC) resolves every bit with 1.5-bit-per-cycle
+redundancy, so comparator offsets up to Vref/4 are corrected digitally. The residue gain of two is set by a
+4-bit capacitor trim on each of the two capacitor banks, chosen once at 25 C and 3.3 V and then held.
+
+```
+ VINP/VINN --> [bank A]--+                        +--> [comparator hi] --+
+                         +--> [OTA + SC CMFB] ----+                      +--> [switch_ctrl] --> bank switches
+               [bank B]--+                        +--> [comparator lo] --+          ^
+                                                              ^          |          |
+ VREFP/VREFN --> [ref_ladder: VCM, +-Vref/8 taps] ------------+          +--> [rajca_ctrl] --> DOUT, DVALID, RAW
+                                                                                    |
+ [bias: constant-gm, two 10 uA outputs]      CLK --> [level_shifter] --> [clock_gen] --> phases, strobe
+```
+
+Every analog block is a hand-written SPICE subcircuit on the kit's sg13_hv devices, cap_cmim capacitors
+and rppd resistors (spice/). The conversion control is synthesisable SystemVerilog (rtl/) on the 1.2 V supply.
+
+## Results
+
+All figures below come from the schematic (no layout is drawn yet) and were printed by `signoff run
+signoff/rajca.toml` as recorded in runs/signoff_tt.txt, unless the run column names another. A row that is
+not met, or not built, is listed in signoff/pending with its reason.
+
+RESULTS_TABLE
+
+## Operation
+
+A conversion takes 12 CLK cycles at 6 MHz. Bank A tracks the input for seven cycles and then passes the
+sample to bank B. From then on the banks alternate, one amplifying the residue while the other samples it,
+and the two comparators decide at the end of every half cycle. The control logic adds the nine decisions
+with one bit of overlap,
+
+    code = 512 + sum over k = 1..9 of D(k) * 2^(9-k),   D(k) in {-1, 0, +1},
+
+and registers DOUT with a one-cycle DVALID pulse on the rising CLK edge that starts cycle 1 of the next
+conversion (13 cycles of latency). The ideal code is 512 + round(vin / LSB) with LSB = Vref / 512 = 1.953 mV,
+so 0 V converts to 512 and the codes run from 1 to 1023. An input beyond full scale clips to code 1 or 1023,
+and the next conversion starts again from a reset OTA, so it is not disturbed. RST_N is asynchronous and holds
+DVALID low, and DVALID stays low until the first whole conversion after reset.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | analog supply |
+| DVDD | supply | 1.08 to 1.32 V | logic and level-shifter inputs |
+| VSS | ground | 0 V | common ground |
+| VINP, VINN | input | 1.65 V plus or minus 0.5 V | differential input, plus or minus 1.0 V full scale |
+| VREFP, VREFN | input | 2.15 V, 1.15 V | reference, from a source of 10 ohm or less |
+| CLK | input | DVDD | 6 MHz conversion clock |
+| RST_N | input | DVDD | asynchronous reset, active low |
+| TRIM_A[3:0], TRIM_B[3:0] | input | DVDD | held trim codes of banks A and B |
+| DOUT[9:0] | output | DVDD | corrected code |
+| DVALID | output | DVDD | high for one CLK cycle per conversion |
+| RAW[17:0] | output | DVDD | the nine decisions (hi, lo) of the last conversion, for production trim |
+| IBIAS2 | output | AVDD | 10 uA bias current for a second channel |
+
+The HV devices are rated for 3.3 V between gate and source. Every device whose gate sees the full AVDD is
+at least 0.6 um (NMOS) or 0.5 um (PMOS) long, and an AVDD of 3.6 V exceeds that rating, as the fast corner
+of the specification requires. `make gate-lengths` lists every HV device with its length.
+
+## Use
+
+The project needs the sign-off tool `signoff`, ngspice 45 with Verilator co-simulation (d_cosim), Icarus
+Verilog, Python 3 with pytest, and the IHP SG13G2 kit under $PDK_ROOT. Only SIGNOFF PASS, the last line of
+`signoff run`, means signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+    make convert VIN=0.25      # one DC input on transistors at the typical corner, prints the code
+    make test                  # the project's own tests
+
+`make convert` builds the verilated control logic and runs the whole converter through `signoff sim`.
+`bash .ci/run` installs the packages, builds, runs `make test` and then `signoff run` on every configuration
+in signoff/.
+
+| Target | What it does |
+|---|---|
+| `make rtl` | verilates rtl/ into the shared library that ngspice's d_cosim loads |
+| `make logic` | the self-checking Icarus testbench of the control logic |
+| `make signoff` | `signoff run signoff/rajca.toml` |
+| `make crossings` | the shortest block benches at the corner crossings, recorded in runs/ |
+| `make gate-lengths` | the HV devices with their gate lengths |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file, and the held trim codes (trim_held.sp) |
+| rtl/ | rajca_ctrl and its co-simulation wrapper |
+| benches/ | ngspice decks and command benches named as the specification's rows |
+| sizing/ | device sizing from gm/ID and delay tables that ngspice generates |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the project's measurement code, test cases and planted faults |
+| doc/ | design review table and design failure notes |
