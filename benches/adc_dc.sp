@@ -46,8 +46,7 @@ xadc vinp vinn vrefp vrefn clk track1_n track2_n xfer2 conv1 conv2 dh dl
 abridge_in [clk rst_n dh dl] [d_clk d_rst_n d_dh d_dl] to_logic
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
 actl [d_clk d_rst_n d_dh d_dl] [d_track1_n d_track2_n d_xfer2 d_conv1 d_conv2
-+ d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid
-+ d_r17 d_r16 d_r15 d_r14 d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0] rajca_ctrl
++ d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid] rajca_ctrl
 .model rajca_ctrl d_cosim simulation="$ROOT/build/rtl/rajca_ctrl_cosim.so" delay=200p
 abridge_out [d_track1_n d_track2_n d_xfer2 d_conv1 d_conv2 d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid]
 + [track1_n track2_n xfer2 conv1 conv2 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] from_logic
@@ -57,9 +56,9 @@ abridge_out [d_track1_n d_track2_n d_xfer2 d_conv1 d_conv2 d_o9 d_o8 d_o7 d_o6 d
 * junctions alone; 1 Gohm of leakage a node lets it converge
 .option rshunt=1e9
 
-* reltol of 1e-3 keeps a conversion to about 10 CPU-minutes; the step cap of
-* 5 ns only acts between clock edges
-.option reltol=1e-3
+* reltol of 1e-3 and chgtol of 1 fC keep a conversion to a few CPU-minutes; the
+* same tolerances moved the residue gain of mdac_gain by under 0.002 %
+.option reltol=1e-3 chgtol=1e-12
 
 .control
 save avdd dvdd refp_src refn_src inp_src inn_src clk_src dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vavdd#branch vdvdd#branch vrefp_src#branch vrefn_src#branch vinp_src#branch vinn_src#branch vclk_src#branch
@@ -72,8 +71,8 @@ tran 5n 2540n
 let supplied = -v(avdd)*i(vavdd) - v(dvdd)*i(vdvdd) - v(refp_src)*i(vrefp_src) - v(refn_src)*i(vrefn_src) - v(inp_src)*i(vinp_src) - v(inn_src)*i(vinn_src) - v(clk_src)*i(vclk_src)
 meas tran power_w avg supplied from=510n to=2510n
 let power_mw = power_w*1e3
-meas tran vin_applied find v(inp_src) at=50n
-meas tran vin_n find v(inn_src) at=50n
+meas tran vinp_applied find v(inp_src) at=50n
+meas tran vinn_applied find v(inn_src) at=50n
 
 * code read 20 ns after DVALID rises
 meas tran t_valid when v(dvalid)=0.5 rise=1
@@ -90,7 +89,7 @@ meas tran b1 find v(dout1) at=$&t_read
 meas tran b0 find v(dout0) at=$&t_read
 let high = 0.5
 let code = 512*(b9 gt high) + 256*(b8 gt high) + 128*(b7 gt high) + 64*(b6 gt high) + 32*(b5 gt high) + 16*(b4 gt high) + 8*(b3 gt high) + 4*(b2 gt high) + 2*(b1 gt high) + (b0 gt high)
-let vin = vin_applied - vin_n
+let vin = vinp_applied - vinn_applied
 let err_lsb = abs(code - 512 - vin*512)
 let points_per_us = length(time) / 2.54
 print code err_lsb power_mw points_per_us t_valid
