@@ -34,7 +34,8 @@ limit was eased. The last column names the bench, row or run that covers the fin
        against 0.45 and an OTA with 60 degrees in the amplify phase has 37 to 44 degrees there.
      - serious
      - ota_loop measures both configurations and reports the worse, the folding-node pole sits at 4 times the
-       amplify crossover or more, and the idle OTA is held at VCM by switches.
+       amplify crossover or more, and the idle OTA has its inputs switched to VCM and its outputs shorted
+       together, so the transfer phase starts from zero.
      - phase_margin and cm_phase_margin rows
    * - DR-4
      - D9 is decided at the end of phase 11.2 and captured half a cycle later, but DOUT was registered on the

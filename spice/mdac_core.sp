@@ -17,18 +17,14 @@ xbankb vcm vcm outp outn sump sumn vrefp vrefn vcm
 + tb0 tb1 tb2 tb3 tb0_b tb1_b tb2_b tb3_b avdd vss mdac_bank
 
 * idle switches
-xmn_idle_op outp idle vcm vss sg13_hv_nmos w=20u l=0.6u ng=2 ; holds the output within 0.1 V against 225 uA
-xmp_idle_op outp idle_b vcm avdd sg13_hv_pmos w=40u l=0.5u ng=4 ; holds the output within 0.1 V against 225 uA
-xmn_idle_on outn idle vcm vss sg13_hv_nmos w=20u l=0.6u ng=2 ; holds the output within 0.1 V against 225 uA
-xmp_idle_on outn idle_b vcm avdd sg13_hv_pmos w=40u l=0.5u ng=4 ; holds the output within 0.1 V against 225 uA
+* the idle outputs are shorted to each other, not to vcm, so the cmfb keeps the
+* common mode and no output current reaches the high-impedance vcm tap
+xmn_idle_o outp idle outn vss sg13_hv_nmos w=20u l=0.6u ng=2 ; zero differential output before the transfer phase
+xmp_idle_o outp idle_b outn avdd sg13_hv_pmos w=40u l=0.5u ng=4 ; zero differential output before the transfer phase
 xmn_idle_sp sump idle vcm vss sg13_hv_nmos w=10u l=0.6u ng=2 ; only gate load to hold
 xmp_idle_sp sump idle_b vcm avdd sg13_hv_pmos w=20u l=0.5u ng=4 ; only gate load to hold
 xmn_idle_sn sumn idle vcm vss sg13_hv_nmos w=10u l=0.6u ng=2 ; only gate load to hold
 xmp_idle_sn sumn idle_b vcm avdd sg13_hv_pmos w=20u l=0.5u ng=4 ; only gate load to hold
-
-* cmc rests on vcmref while idle, which gives it a DC path and presets the sensing capacitors
-xmn_idle_cmc cmc idle vcmref vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static while idle, small for little charge
-xmp_idle_cmc cmc idle_b vcmref avdd sg13_hv_pmos w=2u l=0.5u ng=1 ; static while idle, small for little charge
 
 * estimated wire loads: outputs run to both banks, cmfb and comparators
 cw_outp outp vss 50f
