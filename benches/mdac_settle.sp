@@ -44,99 +44,92 @@ vtb2b tb2_b 0 {vdd - vdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
 vtb3b tb3_b 0 {vdd - vdd*floor(trim_b/8)}
 
 * input, -1 V then +1 V differential, through 1 kohm per side; it steps while bank A is not tracking
-vinp_src inp_s 0 pwl(0 1.15 290n 1.15 291n 2.15)
+vinp_src inp_s 0 pwl(0 1.15 623.334n 1.15 624.334n 2.15)
 rinp inp_s inp 1k
-vinn_src inn_s 0 pwl(0 2.15 290n 2.15 291n 1.15)
+vinn_src inn_s 0 pwl(0 2.15 623.334n 2.15 624.334n 1.15)
 rinn inn_s inn 1k
 
-* gate drives: three track phases, transfer into bank B, bank B holds -1 V while bank A tracks +1 V,
+* gate drives: two clock cycles in track and idle let the cmfb settle from the
+* operating point; then three track phases, transfer into bank B, bank B holds -1 V while bank A tracks +1 V,
 * then bank A amplifies with D = +1 for 500 ns; top and sum open on the early phase as in mdac_gain
-va_in a_in 0 pwl(0.000n {vdd} 82.833n {vdd} 83.333n 0 85.333n 0 85.833n {vdd} 166.167n {vdd}
-+ 166.667n 0 168.667n 0 169.167n {vdd} 249.500n {vdd} 250.000n 0 335.333n 0
-+ 335.833n {vdd} 416.167n {vdd} 416.667n 0)
-va_in_b a_in_b 0 pwl(0.000n 0 82.833n 0 83.333n {vdd} 85.333n {vdd} 85.833n 0 166.167n 0
-+ 166.667n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0 250.000n {vdd} 335.333n {vdd}
-+ 335.833n 0 416.167n 0 416.667n {vdd})
-va_top a_top 0 pwl(0.000n {vdd} 81.333n {vdd} 81.833n 0 85.333n 0 85.833n {vdd} 164.667n {vdd}
-+ 165.167n 0 168.667n 0 169.167n {vdd} 248.000n {vdd} 248.500n 0 335.333n 0
-+ 335.833n {vdd} 414.667n {vdd} 415.167n 0)
-va_top_b a_top_b 0 pwl(0.000n 0 81.333n 0 81.833n {vdd} 85.333n {vdd} 85.833n 0 164.667n 0
-+ 165.167n {vdd} 168.667n {vdd} 169.167n 0 248.000n 0 248.500n {vdd} 335.333n {vdd}
-+ 335.833n 0 414.667n 0 415.167n {vdd})
-va_cso a_cso 0 pwl(0.000n 0 252.000n 0 252.500n {vdd} 332.833n {vdd} 333.333n 0)
-va_cso_b a_cso_b 0 pwl(0.000n {vdd} 252.000n {vdd} 252.500n 0 332.833n 0 333.333n {vdd})
-va_cfo a_cfo 0 pwl(0.000n 0 252.000n 0 252.500n {vdd} 332.833n {vdd} 333.333n 0 418.667n 0
-+ 419.167n {vdd} 916.167n {vdd} 916.667n 0)
-va_cfo_b a_cfo_b 0 pwl(0.000n {vdd} 252.000n {vdd} 252.500n 0 332.833n 0 333.333n {vdd} 418.667n {vdd}
-+ 419.167n 0 916.167n 0 916.667n {vdd})
-va_sum a_sum 0 pwl(0.000n 0 252.000n 0 252.500n {vdd} 331.333n {vdd} 331.833n 0 418.667n 0
-+ 419.167n {vdd} 914.667n {vdd} 915.167n 0)
-va_sum_b a_sum_b 0 pwl(0.000n {vdd} 252.000n {vdd} 252.500n 0 331.333n 0 331.833n {vdd} 418.667n {vdd}
-+ 419.167n 0 914.667n 0 915.167n {vdd})
-va_dp a_dp 0 pwl(0.000n 0 418.667n 0 419.167n {vdd} 916.167n {vdd} 916.667n 0)
-va_dp_b a_dp_b 0 pwl(0.000n {vdd} 418.667n {vdd} 419.167n 0 916.167n 0 916.667n {vdd})
-va_dz a_dz 0 pwl(0.000n 0)
-va_dz_b a_dz_b 0 pwl(0.000n {vdd})
-va_dn a_dn 0 pwl(0.000n 0)
-va_dn_b a_dn_b 0 pwl(0.000n {vdd})
-vb_top b_top 0 pwl(0.000n {vdd} 81.333n {vdd} 81.833n 0 85.333n 0 85.833n {vdd} 164.667n {vdd}
-+ 165.167n 0 168.667n 0 169.167n {vdd} 248.000n {vdd} 248.500n 0 252.000n 0
-+ 252.500n {vdd} 331.333n {vdd} 331.833n 0 418.667n 0 419.167n {vdd} 914.667n {vdd}
-+ 915.167n 0)
-vb_top_b b_top_b 0 pwl(0.000n 0 81.333n 0 81.833n {vdd} 85.333n {vdd} 85.833n 0 164.667n 0
-+ 165.167n {vdd} 168.667n {vdd} 169.167n 0 248.000n 0 248.500n {vdd} 252.000n {vdd}
-+ 252.500n 0 331.333n 0 331.833n {vdd} 418.667n {vdd} 419.167n 0 914.667n 0
-+ 915.167n {vdd})
-vb_cso b_cso 0 pwl(0.000n 0 252.000n 0 252.500n {vdd} 332.833n {vdd} 333.333n 0 335.333n 0
-+ 335.833n {vdd} 416.167n {vdd} 416.667n 0 418.667n 0 419.167n {vdd} 916.167n {vdd}
-+ 916.667n 0)
-vb_cso_b b_cso_b 0 pwl(0.000n {vdd} 252.000n {vdd} 252.500n 0 332.833n 0 333.333n {vdd} 335.333n {vdd}
-+ 335.833n 0 416.167n 0 416.667n {vdd} 418.667n {vdd} 419.167n 0 916.167n 0
-+ 916.667n {vdd})
-vb_cfo b_cfo 0 pwl(0.000n {vdd} 82.833n {vdd} 83.333n 0 85.333n 0 85.833n {vdd} 166.167n {vdd}
-+ 166.667n 0 168.667n 0 169.167n {vdd} 249.500n {vdd} 250.000n 0 252.000n 0
-+ 252.500n {vdd} 332.833n {vdd} 333.333n 0 335.333n 0 335.833n {vdd} 416.167n {vdd}
-+ 416.667n 0 418.667n 0 419.167n {vdd} 916.167n {vdd} 916.667n 0)
-vb_cfo_b b_cfo_b 0 pwl(0.000n 0 82.833n 0 83.333n {vdd} 85.333n {vdd} 85.833n 0 166.167n 0
-+ 166.667n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0 250.000n {vdd} 252.000n {vdd}
-+ 252.500n 0 332.833n 0 333.333n {vdd} 335.333n {vdd} 335.833n 0 416.167n 0
-+ 416.667n {vdd} 418.667n {vdd} 419.167n 0 916.167n 0 916.667n {vdd})
-vb_sum b_sum 0 pwl(0.000n 0 335.333n 0 335.833n {vdd} 414.667n {vdd} 415.167n 0)
-vb_sum_b b_sum_b 0 pwl(0.000n {vdd} 335.333n {vdd} 335.833n 0 414.667n 0 415.167n {vdd})
-vb_dp b_dp 0 pwl(0.000n 0)
-vb_dp_b b_dp_b 0 pwl(0.000n {vdd})
-vb_dz b_dz 0 pwl(0.000n {vdd} 82.833n {vdd} 83.333n 0 85.333n 0 85.833n {vdd} 166.167n {vdd}
-+ 166.667n 0 168.667n 0 169.167n {vdd} 249.500n {vdd} 250.000n 0)
-vb_dz_b b_dz_b 0 pwl(0.000n 0 82.833n 0 83.333n {vdd} 85.333n {vdd} 85.833n 0 166.167n 0
-+ 166.667n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0 250.000n {vdd})
-vb_dn b_dn 0 pwl(0.000n 0)
-vb_dn_b b_dn_b 0 pwl(0.000n {vdd})
-vidle idle 0 pwl(0.000n {vdd} 82.833n {vdd} 83.333n 0 85.333n 0 85.833n {vdd} 166.167n {vdd}
-+ 166.667n 0 168.667n 0 169.167n {vdd} 249.500n {vdd} 250.000n 0)
-vidle_b idle_b 0 pwl(0.000n 0 82.833n 0 83.333n {vdd} 85.333n {vdd} 85.833n 0 166.167n 0
-+ 166.667n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0 250.000n {vdd})
-vp1 p1 0 pwl(0.000n {vdd} 82.833n {vdd} 83.333n 0 168.667n 0 169.167n {vdd} 249.500n {vdd}
-+ 250.000n 0 335.333n 0 335.833n {vdd} 416.167n {vdd} 416.667n 0)
-vp1_b p1_b 0 pwl(0.000n 0 82.833n 0 83.333n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0
-+ 250.000n {vdd} 335.333n {vdd} 335.833n 0 416.167n 0 416.667n {vdd})
-vp2 p2 0 pwl(0.000n 0 85.333n 0 85.833n {vdd} 166.167n {vdd} 166.667n 0 252.000n 0
-+ 252.500n {vdd} 332.833n {vdd} 333.333n 0 418.667n 0 419.167n {vdd} 916.167n {vdd}
-+ 916.667n 0)
-vp2_b p2_b 0 pwl(0.000n {vdd} 85.333n {vdd} 85.833n 0 166.167n 0 166.667n {vdd} 252.000n {vdd}
-+ 252.500n 0 332.833n 0 333.333n {vdd} 418.667n {vdd} 419.167n 0 916.167n 0
-+ 916.667n {vdd})
+va_in a_in 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0
++ 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0 668.667n 0 669.167n {vdd} 749.501n {vdd} 750.001n 0)
+va_in_b a_in_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd}
++ 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd} 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd})
+va_top a_top 0 pwl(0 {vdd} 414.667n {vdd} 415.167n 0 418.667n 0 419.167n {vdd} 498.001n {vdd} 498.501n 0
++ 502.001n 0 502.501n {vdd} 581.334n {vdd} 581.834n 0 668.667n 0 669.167n {vdd} 748.001n {vdd} 748.501n 0)
+va_top_b a_top_b 0 pwl(0 0 414.667n 0 415.167n {vdd} 418.667n {vdd} 419.167n 0 498.001n 0 498.501n {vdd}
++ 502.001n {vdd} 502.501n 0 581.334n 0 581.834n {vdd} 668.667n {vdd} 669.167n 0 748.001n 0 748.501n {vdd})
+va_cso a_cso 0 pwl(0 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0)
+va_cso_b a_cso_b 0 pwl(0 {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd})
+va_cfo a_cfo 0 pwl(0 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0 752.001n 0 752.501n {vdd}
++ 1249.501n {vdd} 1250.001n 0)
+va_cfo_b a_cfo_b 0 pwl(0 {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd} 752.001n {vdd} 752.501n 0
++ 1249.501n 0 1250.001n {vdd})
+va_sum a_sum 0 pwl(0 0 585.334n 0 585.834n {vdd} 664.667n {vdd} 665.167n 0 752.001n 0 752.501n {vdd}
++ 1248.001n {vdd} 1248.501n 0)
+va_sum_b a_sum_b 0 pwl(0 {vdd} 585.334n {vdd} 585.834n 0 664.667n 0 665.167n {vdd} 752.001n {vdd} 752.501n 0
++ 1248.001n 0 1248.501n {vdd})
+va_dp a_dp 0 pwl(0 0 752.001n 0 752.501n {vdd} 1249.501n {vdd} 1250.001n 0)
+va_dp_b a_dp_b 0 pwl(0 {vdd} 752.001n {vdd} 752.501n 0 1249.501n 0 1250.001n {vdd})
+va_dz a_dz 0 pwl(0 0)
+va_dz_b a_dz_b 0 pwl(0 {vdd})
+va_dn a_dn 0 pwl(0 0)
+va_dn_b a_dn_b 0 pwl(0 {vdd})
+vb_top b_top 0 pwl(0 {vdd} 414.667n {vdd} 415.167n 0 418.667n 0 419.167n {vdd} 498.001n {vdd} 498.501n 0
++ 502.001n 0 502.501n {vdd} 581.334n {vdd} 581.834n 0 585.334n 0 585.834n {vdd} 664.667n {vdd} 665.167n 0
++ 752.001n 0 752.501n {vdd} 1248.001n {vdd} 1248.501n 0)
+vb_top_b b_top_b 0 pwl(0 0 414.667n 0 415.167n {vdd} 418.667n {vdd} 419.167n 0 498.001n 0 498.501n {vdd}
++ 502.001n {vdd} 502.501n 0 581.334n 0 581.834n {vdd} 585.334n {vdd} 585.834n 0 664.667n 0 665.167n {vdd}
++ 752.001n {vdd} 752.501n 0 1248.001n 0 1248.501n {vdd})
+vb_cso b_cso 0 pwl(0 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0 668.667n 0 669.167n {vdd}
++ 749.501n {vdd} 750.001n 0 752.001n 0 752.501n {vdd} 1249.501n {vdd} 1250.001n 0)
+vb_cso_b b_cso_b 0 pwl(0 {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd} 668.667n {vdd} 669.167n 0
++ 749.501n 0 750.001n {vdd} 752.001n {vdd} 752.501n 0 1249.501n 0 1250.001n {vdd})
+vb_cfo b_cfo 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0
++ 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0
++ 668.667n 0 669.167n {vdd} 749.501n {vdd} 750.001n 0 752.001n 0 752.501n {vdd} 1249.501n {vdd} 1250.001n 0)
+vb_cfo_b b_cfo_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd}
++ 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd}
++ 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd} 752.001n {vdd} 752.501n 0 1249.501n 0 1250.001n {vdd})
+vb_sum b_sum 0 pwl(0 0 668.667n 0 669.167n {vdd} 748.001n {vdd} 748.501n 0)
+vb_sum_b b_sum_b 0 pwl(0 {vdd} 668.667n {vdd} 669.167n 0 748.001n 0 748.501n {vdd})
+vb_dp b_dp 0 pwl(0 0)
+vb_dp_b b_dp_b 0 pwl(0 {vdd})
+vb_dz b_dz 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0
++ 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0)
+vb_dz_b b_dz_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd}
++ 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd})
+vb_dn b_dn 0 pwl(0 0)
+vb_dn_b b_dn_b 0 pwl(0 {vdd})
+vidle idle 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0
++ 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0)
+vidle_b idle_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd}
++ 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd})
+vp1 p1 0 pwl(0 {vdd} 82.833n {vdd} 83.333n 0 168.667n 0 169.167n {vdd} 249.500n {vdd} 250.000n 0 335.334n 0
++ 335.834n {vdd} 416.167n {vdd} 416.667n 0 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0 668.667n 0
++ 669.167n {vdd} 749.501n {vdd} 750.001n 0)
+vp1_b p1_b 0 pwl(0 0 82.833n 0 83.333n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0 250.000n {vdd}
++ 335.334n {vdd} 335.834n 0 416.167n 0 416.667n {vdd} 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd}
++ 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd})
+vp2 p2 0 pwl(0 0 85.333n 0 85.833n {vdd} 166.167n {vdd} 166.667n 0 252.000n 0 252.500n {vdd} 332.834n {vdd}
++ 333.334n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0 585.334n 0 585.834n {vdd} 666.167n {vdd}
++ 666.667n 0 752.001n 0 752.501n {vdd} 1249.501n {vdd} 1250.001n 0)
+vp2_b p2_b 0 pwl(0 {vdd} 85.333n {vdd} 85.833n 0 166.167n 0 166.667n {vdd} 252.000n {vdd} 252.500n 0
++ 332.834n 0 333.334n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd} 585.334n {vdd} 585.834n 0
++ 666.167n 0 666.667n {vdd} 752.001n {vdd} 752.501n 0 1249.501n 0 1250.001n {vdd})
 
 .save v(outp) v(outn)
 
 .control
 * the analysis runs here only; a .tran line would repeat it in batch mode
-tran 0.1n 916.667n
+tran 0.1n 1250n
 let vd = v(outp) - v(outn)
 
 * the step starts with the drive edge at 418.667 ns
-meas tran held find vd at=414.667n
-meas tran early find vd at=488.667n
-meas tran final find vd at=914.667n
+meas tran held find vd at=748.001n
+meas tran early find vd at=822.001n
+meas tran final find vd at=1248.001n
 let err_mv = abs(early - final)*1000
 let step_v = final - held
 echo err_mv = $&err_mv
