@@ -21,11 +21,43 @@ and rppd resistors (spice/). The conversion control is synthesisable SystemVeril
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) and were printed by `signoff run
-signoff/rajca.toml` as recorded in runs/signoff_tt.txt, unless the run column names another. A row that is
-not met, or not built, is listed in signoff/pending with its reason.
+The table gives the worst value of each row of the specification over its corners, inputs and mismatch
+samples, from `signoff run signoff/rajca.toml` in the CI run of a clean clone of commit 92e5d81, recorded in
+runs/signoff_table.md. Every analog figure comes from the schematic, because no layout is drawn yet, so the
+rows that the specification holds on the extracted MDAC are met on the schematic only and stay in
+signoff/pending. The logic rows come from RTL simulation in Icarus. A row that is not met, or not built, is
+listed in signoff/pending with its reason.
 
-RESULTS_TABLE
+| Row | Limit | Value | Unit | Corner | From | Status |
+|---|---|---|---|---|---|---|
+| conversion_typical | at most 1 | 0.4784 | LSB | tt vin=-0.5107 | schematic | met |
+| conversion_corners | at most 2 | - | LSB | - | - | not measured |
+| power | at most 6 | 3.6574 | mW | tt vin=0.1289 | schematic | met |
+| settling | at most 0.5 | 0.4144 | mV | ss_cold | schematic | met |
+| gain_bank_a | at most 0.1 | 0.051903 | % | ss_hot | schematic | met |
+| gain_bank_b | at most 0.1 | 0.023777 | % | ff_cold | schematic | met |
+| trim_codes | at most 0 | 0 | codes | tt temp=25 | schematic | met |
+| trim_procedure | at most 0 | - | codes | - | - | not measured |
+| phase_margin | at least 60 | 91.298 | deg | ff_cold | schematic | met |
+| cm_phase_margin | at least 45 | 88.243 | deg | ff_cold | schematic | met |
+| ota_gain | at least 80 | 77.502 | dB | ss_hot | schematic | missed (stretch) |
+| comparator_offset | at most 80 | 33.25 | mV | ss_cold sample 20 | schematic | met |
+| bias_startup | at most 5 | 0.81103 | us | ss_hot | schematic | met |
+| sndr | at least 56 | - | dB | - | - | not measured |
+| model_match | at most 1 | - | LSB | - | - | not measured |
+| inl | at most 1 | - | LSB | - | - | not measured (stretch) |
+| logic_bench | at most 0 | 0 | failures | tt | RTL | met |
+| logic_reset | at most 0 | 0 | outputs | tt | RTL | met |
+| flow_violations | at most 0 | - | violations | - | - | not measured |
+| flow_setup_slack | at least 0 | - | ns | - | - | not measured |
+| flow_hold_slack | at least 0 | - | ns | - | - | not measured |
+
+conversion_corners has no value because 3 of its 32 runs stop with a collapsed time step before their
+DVALID (ff_cold at -0.2563 and -0.5107 V, ss_cold at 0.9548 V). The 29 runs that finished in the same CI run
+converted within 0.955 LSB of the ideal code (ff_cold, -0.7421 V). All ten inputs of conversion_typical give
+the ideal code rounded to the nearest integer. The logic bench runs the control logic around an ideal MDAC in
+the testbench itself, because the real-number model is not built yet. The crossings of the corner ranges are
+recorded in runs/crossings.txt (`make crossings`, schematic).
 
 ## Operation
 
