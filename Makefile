@@ -28,6 +28,7 @@ logic:
 	cd build/logic && vvp -n logic_tb
 
 test: rtl
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests
 
 signoff: rtl

@@ -56,17 +56,20 @@ abridge_out [d_track1_n d_track2_n d_xfer2 d_conv1 d_conv2 d_o9 d_o8 d_o7 d_o6 d
 * junctions alone; 1 Gohm of leakage a node lets it converge
 .option rshunt=1e9
 
-* reltol of 1e-3 and chgtol of 0.1 fC keep a conversion to about 8 CPU-minutes;
+* reltol of 1e-3 and chgtol of 0.1 fC keep a conversion to a few CPU-minutes;
 * looser charge tolerances ran faster but some runs stopped with a collapsed
 * time step, and 1e-3 with 1 fC moved the gain of mdac_gain by under 0.002 %
-.option reltol=1e-3 chgtol=1e-13
+.option reltol=1e-3 chgtol=1e-13 klu
 
 .control
 save avdd dvdd refp_src refn_src inp_src inn_src clk_src dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vavdd#branch vdvdd#branch vrefp_src#branch vrefn_src#branch vinp_src#branch vinn_src#branch vclk_src#branch
 
 * 15 clock cycles from reset to the DVALID of the first whole conversion;
 * a .tran line would run the analysis a second time in batch mode
-tran 5n 2540n
+* ngspice retries a step rejected for its error from that step's own solution,
+* on which the psp models can diverge to nan; a 0.7 ns step limit keeps it
+* from taking the large steps across fast edges that get rejected
+tran 5n 2540n 0 0.7n
 
 * power of every source over one whole conversion, cycle 0 to cycle 0
 let supplied = -v(avdd)*i(vavdd) - v(dvdd)*i(vdvdd) - v(refp_src)*i(vrefp_src) - v(refn_src)*i(vrefn_src) - v(inp_src)*i(vinp_src) - v(inn_src)*i(vinn_src) - v(clk_src)*i(vclk_src)
