@@ -63,6 +63,8 @@ abridge_out [d_track1_n d_track2_n d_xfer2 d_conv1 d_conv2 d_o9 d_o8 d_o7 d_o6 d
 
 .control
 save avdd dvdd refp_src refn_src inp_src inn_src clk_src dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vavdd#branch vdvdd#branch vrefp_src#branch vrefn_src#branch vinp_src#branch vinn_src#branch vclk_src#branch
+* for the strobe shift at the end
+save xadc.outp xadc.outn xadc.p1e xadc.p2e xadc.strobe
 
 * 15 clock cycles from reset to the DVALID of the first whole conversion;
 * a .tran line would run the analysis a second time in batch mode
@@ -94,5 +96,63 @@ let vin = vinp_applied - vinn_applied
 let err_lsb = abs(code - 512 - vin*512)
 let points_per_us = length(time) / 2.54
 print code err_lsb power_mw points_per_us t_valid
+
+* largest move of the differential OTA output from the early edge to the strobe, over every
+* strobe of the conversion that DVALID reports: each strobe rising through mid-swing pairs with
+* the last early edge (p1e or p2e falling through mid-swing) since the strobe before it, which
+* must lie less than 10 ns before it, or the figure fails
+let shift_vd = v(xadc.outp) - v(xadc.outn)
+let shift_strobe = v(xadc.strobe)
+let shift_e1 = v(xadc.p1e)
+let shift_e2 = v(xadc.p2e)
+let shift_mid = v(avdd)[0] / 2
+let shift_t_early = -1
+let shift_v_early = 0
+let shift_max = 0
+let shift_pairs = 0
+let shift_unpaired = 0
+let shift_k = 1
+while shift_k lt length(time)
+  let shift_j = shift_k - 1
+  if time[shift_k] gt 500e-9 and time[shift_j] le t_valid
+    let shift_a = shift_e1[shift_j]
+    let shift_b = shift_e1[shift_k]
+    if shift_e2[shift_j] gt shift_mid and shift_e2[shift_k] le shift_mid
+      let shift_a = shift_e2[shift_j]
+      let shift_b = shift_e2[shift_k]
+    end
+    if shift_a gt shift_mid and shift_b le shift_mid
+      let shift_f = (shift_a - shift_mid) / (shift_a - shift_b)
+      let shift_t_early = time[shift_j] + shift_f * (time[shift_k] - time[shift_j])
+      let shift_v_early = shift_vd[shift_j] + shift_f * (shift_vd[shift_k] - shift_vd[shift_j])
+    end
+    let shift_a = shift_strobe[shift_j]
+    let shift_b = shift_strobe[shift_k]
+    if shift_a lt shift_mid and shift_b ge shift_mid
+      let shift_f = (shift_mid - shift_a) / (shift_b - shift_a)
+      let shift_t = time[shift_j] + shift_f * (time[shift_k] - time[shift_j])
+      let shift_v = shift_vd[shift_j] + shift_f * (shift_vd[shift_k] - shift_vd[shift_j])
+      if shift_t gt 510e-9
+        if shift_t_early gt 0 and shift_t - shift_t_early lt 10e-9
+          let shift_pairs = shift_pairs + 1
+          if abs(shift_v - shift_v_early) gt shift_max
+            let shift_max = abs(shift_v - shift_v_early)
+          end
+        else
+          let shift_unpaired = shift_unpaired + 1
+        end
+      end
+      let shift_t_early = -1
+    end
+  end
+  let shift_k = shift_k + 1
+end
+if shift_unpaired gt 0 or shift_pairs lt 1
+  echo "strobe_shift_mv = failed"
+else
+  let strobe_shift_mv = 1e3 * shift_max
+  let strobe_pairs = shift_pairs
+  print strobe_shift_mv strobe_pairs
+end
 .endc
 .end

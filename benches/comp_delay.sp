@@ -67,6 +67,37 @@ end
 let trip_mv = 1000 * (lo + up) / 2
 echo "trip_mv = $&trip_mv"
 
+* aperture: the input is held 2 mV past the trip point for the strobe at 88.5 ns, after -20 mV
+* for the one before, and moves 400 mV the wrong way from delta after the strobe's mid-swing
+* (88.75 ns). The aperture is the shortest delta found that keeps the held decision; after it
+* a move of the input, as the main edge makes it, no longer reaches the decision.
+let half = (lo + up) / 4
+alter vdp dc = half
+let half = -(lo + up) / 4
+alter vdn dc = half
+let early = 0
+let late = 1.5e-9
+let step = 0
+while step < 5
+  let delta = (early + late) / 2
+  let t_move = 88.75e-9 + delta
+  let t_moved = t_move + 0.1e-9
+  alter @vsp[pwl] = [ 0 -10m 50n -10m 51n 1m $&t_move 1m $&t_moved -199m ]
+  alter @vsn[pwl] = [ 0 10m 50n 10m 51n -1m $&t_move -1m $&t_moved 199m ]
+  tran 0.1n 98n
+  meas tran q_v find v(q_hi) at=97.5n
+  meas tran qb_v find v(qb_hi) at=97.5n
+  if q_v > qb_v
+    let late = delta
+  else
+    let early = delta
+  end
+  destroy all
+  let step = step + 1
+end
+let aperture_ns = 1e9 * late
+echo "aperture_ns = $&aperture_ns"
+
 * overdrive a strobe: -20, +1, -1, +20, -20, +20 mV
 let half = (lo + up) / 4
 alter vdp dc = half

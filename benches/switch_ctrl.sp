@@ -115,11 +115,12 @@ cg_idle_b idle_b 0 150f
 .meas tran close_b param='max(max(close_bdp, close_bsum), max(close_bdz, close_bdn))'
 .meas tran close_ns param='1e9*max(close_a, close_b)'
 
-* 10-90% edges of one drive pair into its load
-.meas tran edge_1 trig v(b_sum) val={0.1*vdd} rise=1 td=60n targ v(b_sum) val={0.9*vdd} rise=1 td=60n
-.meas tran edge_2 trig v(b_sum) val={0.9*vdd} fall=1 td=75n targ v(b_sum) val={0.1*vdd} fall=1 td=75n
-.meas tran edge_3 trig v(b_sum_b) val={0.9*vdd} fall=1 td=60n targ v(b_sum_b) val={0.1*vdd} fall=1 td=60n
-.meas tran edge_4 trig v(b_sum_b) val={0.1*vdd} rise=1 td=75n targ v(b_sum_b) val={0.9*vdd} rise=1 td=75n
+* 10-90% edges of one drive pair into its load; b_dp has the plain drive (the summing switches
+* have a wider one), and closes in phase 2.1 like b_sum
+.meas tran edge_1 trig v(b_dp) val={0.1*vdd} rise=1 td=60n targ v(b_dp) val={0.9*vdd} rise=1 td=60n
+.meas tran edge_2 trig v(b_dp) val={0.9*vdd} fall=1 td=75n targ v(b_dp) val={0.1*vdd} fall=1 td=75n
+.meas tran edge_3 trig v(b_dp_b) val={0.9*vdd} fall=1 td=60n targ v(b_dp_b) val={0.1*vdd} fall=1 td=60n
+.meas tran edge_4 trig v(b_dp_b) val={0.1*vdd} rise=1 td=75n targ v(b_dp_b) val={0.9*vdd} rise=1 td=75n
 .meas tran edge_ns param='1e9*max(max(edge_1, edge_2), max(edge_3, edge_4))'
 
 * a mode that changes while the phase it leaves is still high must not reach the drives

@@ -42,12 +42,15 @@ RC_KINDS = {"early": (0.4, 30), "gap": (1.0, 10), "strobe": (2.0, 60)}
 DRIVER_LOAD_FF = 150
 DRIVER_EDGE_NS = 0.7
 SHIFT_DELAY_NS = 2.0
-# element delays at tt that centre the early edge, the gap and the strobe in their budgets
-# once the drivers and gates around each element are added
-EARLY_ELEMENT_NS = 1.28
+# element delays at tt once the drivers and gates around each element are added: the gap in
+# its budget, the early edge high in its budget (1.5 ns at tt, 1.8 ns at ss_hot) for room
+# between the early-edge switches and the bottom plates, where the strobe falls, and the
+# strobe held well past the comparator's 4 ns decision budget
+EARLY_ELEMENT_NS = 1.41
 GAP_ELEMENT_NS = 2.27
-STROBE_RISE_NS = 2.55
-STROBE_FALL_NS = 5.7
+STROBE_FALL_NS = 5.58
+# the strobe rises through gates alone, a weak pull-down and four inverters after the early edge
+STROBE_PULL_DOWN_WN = 0.45
 
 MEAS_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
 
@@ -168,25 +171,29 @@ def build_deck(corner):
     for name, kind, length in rc_cases():
         cap_w, load = RC_KINDS[kind]
         cap = f"w={cap_w:g}u l={RC_CAP_L_UM:g}u"
-        lines += [
-            f"xn_{name} n_{name} in s_{name} 0 sg13_hv_nmos w=2u l={LN}u",
-            f"xr_{name} s_{name} 0 0 rppd w=0.5u l={length:g}u b=0",
-            f"xc_{name} 0 n_{name} 0 0 sg13_hv_nmos {cap}",
-        ]
         if kind == "strobe":
+            # the strobe rises a few gates after its input, through a weak pull-down, and is
+            # released through the resistor; the node feeds an inverter skewed high and the
+            # three inverters before the strobe driver
             lines += [
+                f"xn_{name} n_{name} in 0 0 sg13_hv_nmos w={STROBE_PULL_DOWN_WN:g}u l={LN}u",
                 f"xp_{name} n_{name} in u_{name} avdd sg13_hv_pmos w=2u l={LP}u",
                 f"xru_{name} avdd u_{name} 0 rppd w=0.5u l={length:g}u b=0",
                 f"xcp_{name} avdd n_{name} avdd avdd sg13_hv_pmos {cap}",
-                f"xps_{name} o_{name} n_{name} avdd avdd sg13_hv_pmos w=0.6u l={LP}u",
-                f"xns_{name} o_{name} n_{name} 0 0 sg13_hv_nmos w=1u l={LN}u",
+                f"xps_{name} o_{name} n_{name} avdd avdd sg13_hv_pmos w=2u l={LP}u",
+                f"xns_{name} o_{name} n_{name} 0 0 sg13_hv_nmos w=0.5u l={LN}u",
                 f"xpm_{name} m_{name} o_{name} avdd avdd sg13_hv_pmos w=3u l={LP}u",
                 f"xnm_{name} m_{name} o_{name} 0 0 sg13_hv_nmos w=1u l={LN}u",
-                f"xpb_{name} {name} m_{name} avdd avdd sg13_hv_pmos w=3u l={LP}u",
-                f"xnb_{name} {name} m_{name} 0 0 sg13_hv_nmos w=1u l={LN}u",
+                f"xpk_{name} k_{name} m_{name} avdd avdd sg13_hv_pmos w=3u l={LP}u",
+                f"xnk_{name} k_{name} m_{name} 0 0 sg13_hv_nmos w=1u l={LN}u",
+                f"xpb_{name} {name} k_{name} avdd avdd sg13_hv_pmos w=3u l={LP}u",
+                f"xnb_{name} {name} k_{name} 0 0 sg13_hv_nmos w=1u l={LN}u",
             ]
         else:
             lines += [
+                f"xn_{name} n_{name} in s_{name} 0 sg13_hv_nmos w=2u l={LN}u",
+                f"xr_{name} s_{name} 0 0 rppd w=0.5u l={length:g}u b=0",
+                f"xc_{name} 0 n_{name} 0 0 sg13_hv_nmos {cap}",
                 f"xp_{name} n_{name} in avdd avdd sg13_hv_pmos w=2u l={LP}u",
                 f"xps_{name} o_{name} n_{name} avdd avdd sg13_hv_pmos w=1.2u l={LP}u",
                 f"xns_{name} o_{name} n_{name} 0 0 sg13_hv_nmos w=2u l={LN}u",
@@ -194,7 +201,7 @@ def build_deck(corner):
                 f"xnb_{name} {name} o_{name} 0 0 sg13_hv_nmos w=1u l={LN}u",
             ]
         lines.append(f"c_{name} {name} 0 {load}f")
-        lines += edge_measures(name, "in", name, "vdd", inverting=kind != "strobe")
+        lines += edge_measures(name, "in", name, "vdd")
 
     lines += [
         ".tran 10p 64n 0 20p",
@@ -326,11 +333,13 @@ def main():
     elements = (
         ("early_rppd_l_um", EARLY_ELEMENT_NS, "early", 0),
         ("gap_rppd_l_um", GAP_ELEMENT_NS, "gap", 0),
-        ("strobe_rise_rppd_l_um", STROBE_RISE_NS, "strobe", 0),
         ("strobe_fall_rppd_l_um", STROBE_FALL_NS, "strobe", 1),
     )
     for name, target, kind, edge in elements:
         picks.append((name, interpolate_length(typical, target, kind, edge)))
+
+    rise = [edges(typical, name)[0] for name, kind, _ in rc_cases() if kind == "strobe"]
+    picks.append(("strobe_rise_ns", max(rise)))
 
     text = "".join(f"{name} = {value:.3g}\n" for name, value in picks)
     (args.build / "logic_delay_picks.txt").write_text(text)

@@ -19,7 +19,9 @@ xmnb out b vss vss sg13_hv_nmos w=1u l=0.6u ; drives two small gates
 .subckt clock_gen_early in out sharp avdd vss
 xmp slow in avdd avdd sg13_hv_pmos w=2u l=0.5u ; recharges the node within 0.4 ns
 xmn slow in tail vss sg13_hv_nmos w=2u l=0.6u ; a tenth of the resistor at ss_hot
-xr tail vss vss rppd w=0.5u l=48u b=0
+* 56 um sets the early edge at 1.5 ns (tt) and 1.8 ns (ss_hot), high in its budget of 1 to 2 ns,
+* for room between the early-edge switches and the bottom plates, where the strobe falls
+xr tail vss vss rppd w=0.5u l=56u b=0
 xmc vss slow vss vss sg13_hv_nmos w=0.4u l=4u ; small, so the resistor sets most of the delay
 xmsp sharp slow avdd avdd sg13_hv_pmos w=1.2u l=0.5u ; skewed low, crosses late on the ramp
 xmsn sharp slow vss vss sg13_hv_nmos w=2u l=0.6u ; skewed low, crosses late on the ramp
@@ -68,17 +70,24 @@ xdrv2 p2_b p2 avdd vss clock_gen_drive
 xgap2 sharp2 busy2 unused2 avdd vss clock_gen_gap
 
 * comparator strobe
-* the window from an early fall to the next phase is delayed and then held on by a slow release
+* rises about four gate delays after the early edge, once the top plates of the sampling bank
+* and the summing switches of the amplifying bank are open, and about 0.75 ns before the first
+* bottom plate moves, so that the comparators resolve the held residue; it rides on the gate
+* delays of switch_ctrl, which it follows across corners. It is held on into the next phase by
+* a slow release.
 xwindow p1e p2e window avdd vss clock_gen_nor2
+xsn slow window vss vss sg13_hv_nmos w=0.45u l=0.6u ; weak, a slow fall that puts the strobe after the early-edge switches
 xsp slow window up avdd sg13_hv_pmos w=2u l=0.5u ; a tenth of the resistor at ss_hot
+* 200 um holds the strobe 7 ns or more, past the comparator's 4 ns decision budget
 xsru avdd up vss rppd w=0.5u l=200u b=0
-xsn slow window down vss sg13_hv_nmos w=2u l=0.6u ; a tenth of the resistor at ss_hot
-xsrd down vss vss rppd w=0.5u l=30u b=0
-xscn vss slow vss vss sg13_hv_nmos w=2u l=4u ; inverted on the falling edge
-xscp avdd slow avdd avdd sg13_hv_pmos w=2u l=4u ; inverted on the rising edge
-xssp sharp slow avdd avdd sg13_hv_pmos w=0.6u l=0.5u ; skewed low, crosses late on the ramp
-xssn sharp slow vss vss sg13_hv_nmos w=1u l=0.6u ; skewed low, crosses late on the ramp
-xsinv sharp strobe_b avdd vss clock_gen_inv
-xsdrv strobe_b strobe avdd vss clock_gen_inv
+xscp avdd slow avdd avdd sg13_hv_pmos w=2u l=4u ; inverted on the rising edge, slows the release
+xssp sharp slow avdd avdd sg13_hv_pmos w=2u l=0.5u ; skewed high, early on the fall and late on the release
+xssn sharp slow vss vss sg13_hv_nmos w=0.5u l=0.6u ; skewed high, early on the fall and late on the release
+* two more gate delays, as deep as the nand3 and drive of the top plates in switch_ctrl
+xsdel1 sharp sdel1 avdd vss clock_gen_inv
+xsdel2 sdel1 sdel2 avdd vss clock_gen_inv
+xsinv sdel2 strobe_b avdd vss clock_gen_inv
+* a phase driver, for a sharp edge into two comparators (34 fF each) and the wire
+xsdrv strobe_b strobe avdd vss clock_gen_drive
 
 .ends clock_gen

@@ -55,4 +55,49 @@ cw_vthp vthp vss 20f
 cw_vthn vthn vss 20f
 cw_qh qh vss 15f
 cw_ql ql vss 15f
+
+* estimate: phase wires from the clock generator across the mdac to switch_ctrl and the cmfb
+cw_p1 p1 vss 40f
+cw_p1_b p1_b vss 40f
+cw_p1e p1e vss 40f
+cw_p1e_b p1e_b vss 40f
+cw_p2 p2 vss 40f
+cw_p2_b p2_b vss 40f
+cw_p2e p2e vss 40f
+cw_p2e_b p2e_b vss 40f
+
+* estimate: switch-drive wires from switch_ctrl to the bank switches, about 250 um at
+* 0.12 fF/um; the switch gates themselves are in mdac_core
+cw_a_in a_in vss 30f
+cw_a_in_b a_in_b vss 30f
+cw_a_top a_top vss 30f
+cw_a_top_b a_top_b vss 30f
+cw_a_cso a_cso vss 30f
+cw_a_cso_b a_cso_b vss 30f
+cw_a_cfo a_cfo vss 30f
+cw_a_cfo_b a_cfo_b vss 30f
+cw_a_sum a_sum vss 30f
+cw_a_sum_b a_sum_b vss 30f
+cw_a_dp a_dp vss 30f
+cw_a_dp_b a_dp_b vss 30f
+cw_a_dz a_dz vss 30f
+cw_a_dz_b a_dz_b vss 30f
+cw_a_dn a_dn vss 30f
+cw_a_dn_b a_dn_b vss 30f
+cw_b_top b_top vss 30f
+cw_b_top_b b_top_b vss 30f
+cw_b_cso b_cso vss 30f
+cw_b_cso_b b_cso_b vss 30f
+cw_b_cfo b_cfo vss 30f
+cw_b_cfo_b b_cfo_b vss 30f
+cw_b_sum b_sum vss 30f
+cw_b_sum_b b_sum_b vss 30f
+cw_b_dp b_dp vss 30f
+cw_b_dp_b b_dp_b vss 30f
+cw_b_dz b_dz vss 30f
+cw_b_dz_b b_dz_b vss 30f
+cw_b_dn b_dn vss 30f
+cw_b_dn_b b_dn_b vss 30f
+cw_idle idle vss 30f
+cw_idle_b idle_b vss 30f
 .ends

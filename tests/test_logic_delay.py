@@ -82,3 +82,24 @@ def test_interpolates_the_resistor_length():
     assert logic_delay.interpolate_length(values, 1.1, "gap") == pytest.approx(60.0)
     with pytest.raises(ValueError):
         logic_delay.interpolate_length(values, 9.0, "gap")
+
+
+def test_strobe_element_rises_through_gates_and_releases_through_the_resistor():
+    deck = logic_delay.build_deck("tt").splitlines()
+    pull_down = [line for line in deck if line.startswith("xn_strobe_20 ")]
+    release = [line for line in deck if line.startswith("xru_strobe_20 ")]
+    assert pull_down == [f"xn_strobe_20 n_strobe_20 in 0 0 sg13_hv_nmos "
+                         f"w={logic_delay.STROBE_PULL_DOWN_WN:g}u l={logic_delay.LN}u"]
+    assert release and "l=20u" in release[0]
+    assert not any(line.startswith("xr_strobe_") for line in deck)
+
+
+def test_release_length_comes_from_the_falling_edge_of_the_strobe_element():
+    # rise fixed by the gates, release growing with the resistor
+    values = {}
+    for name, kind, length in logic_delay.rc_cases():
+        values.update({f"{name}_dr": 1.1e-9, f"{name}_df": (1.0 + 0.02 * length) * 1e-9,
+                       f"{name}_tr": 0.2e-9, f"{name}_tf": 0.2e-9})
+    assert logic_delay.interpolate_length(values, 5.0, "strobe", edge=1) == pytest.approx(200.0)
+    with pytest.raises(ValueError):
+        logic_delay.interpolate_length(values, 1.1, "strobe", edge=0)

@@ -1,0 +1,51 @@
+# Clock path: the comparators decided after the main edge
+
+## Symptom
+
+In the CI run of the last landing the comparator strobe rose 4.3 to 4.65 ns after the CLK edge at tt, after the main edge of the ending phase had moved the bottom plates. At the strobe the differential OTA output was 1.22 to 1.47 times the residue, so the effective thresholds moved to about +0.20 V and -0.21 V. D9, which nothing corrects, then rounded the wrong way: vin = 0.5009 V converted to 769 against 768.46. `signoff sim signoff/rajca.toml clock_gen --corner tt` gave the early edge (p1e) at 95.63 ns, a_top open at 96.67 ns, p1 falling at 97.08 ns, the strobe at 98.33 ns and p2 rising at 99.79 ns, for a CLK pin edge at 93.8 ns.
+
+## Cause
+
+DR-9 asked for the strobe 3 ns or more after the CLK edge at ff_cold, so that a new decision could not reach the logic before the edge that captures the previous one. The strobe was therefore delayed from the early edge by an rppd element (30 um) and a skewed inverter, about 2.7 ns at tt, longer than the early edge (1.45 ns) and the gate delays of switch_ctrl. Once the summing switches are open the OTA has no feedback, and the bottom plates that the main edge moves pull its output away from the residue within 0.4 ns.
+
+The summing switches of bank B also opened about two gate delays (0.16 to 0.39 ns in the bench below) before the top plates of bank A: b_sum was driven straight from c1p1e_b, a_top through a nand3.
+
+## Fix
+
+- The strobe rises through gates alone: nor2 of p1e and p2e, a weak pull-down (0.45 um) on a skewed-high inverter and four inverters, about four gate delays after the early edge, where the early-edge drives of switch_ctrl (nand2, nand3, drive) have opened. It follows them across corners. The slow release (200 um) keeps it high 7.4 ns or more.
+- The early element's resistor went from 48 to 56 um, which puts the early edge at 1.47 ns (tt) and 1.84 ns (ss_hot), high in its budget of 1 to 2 ns, for room between the early-edge switches and the bottom plates.
+- The hold margin is now stated where it matters, from the CLK pin edge to a changed dh or dl at the logic, 2 ns or more at ff_cold. The comparator's own delay to its dvdd output gives most of it, so the strobe no longer needs to wait 3 ns: the margin is 2.89 ns at ff_cold with the strobe at 2.12 ns.
+- b_sum passes a nand3 like a_top, and a_sum a nand4 like b_top. Their gates are twice the top plates' (20/40 um against 10/20 um), so both summing drives and their gates are 1.5 times wider; b_sum and a_top then open within 10 ps of each other.
+- spice/rajca.sp has wire estimates on the phase nets (40 fF) and on every switch drive (30 fF). The clock_gen bench loads each drive with the gates that it reaches (gate charge at vcm) and the same wire, in place of 150 fF on every drive.
+
+## Checks
+
+clock_gen now runs the real comparators on the real strobe, with the ladder on a 10 ohm reference and an input through 1 kohm a side that changes both decisions at every phase end. Once the sampling bank's bottom-plate drive (a_cso, b_cso) leaves its rail, the input swings to the opposite residue, so a decision taken after the main edge comes out wrong and decision_errors counts it. comp_delay finds the comparator's aperture: a decision held 2 mV past the trip point survives a 400 mV move of the input that starts 0.19 to 0.33 ns after the strobe's mid-swing. clock_strobe_before_main asks for 0.4 ns and comp_aperture holds the comparator to it.
+
+The old clock path in the new bench (with the input move off, so that every measure finds its edge):
+
+| Corner | strobe_after_ns | strobe_lead_ns | skew_ns | hold_ns |
+|---|---|---|---|---|
+| tt | 1.88 | -0.95 | 0.24 | 5.67 |
+| ss_cold | 1.93 | -0.94 | 0.23 | 6.07 |
+| ss_hot | 2.13 | -1.10 | 0.39 | 8.20 |
+| ff_cold | 1.71 | -0.86 | 0.16 | 4.33 |
+
+With the move on, all six decisions of the old path came out wrong at tt.
+
+The new clock path:
+
+| Corner | gap | early | close | window | strobe after early | strobe before main | decision before dac | hold | skew | width |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.72 | 1.47 | 1.29 | 78.42 | 0.31 | 0.75 | 2.24 | 4.11 | 0.001 | 8.38 |
+| ss_cold | 2.81 | 1.53 | 1.27 | 78.42 | 0.31 | 0.83 | 2.42 | 4.45 | 0.010 | 8.75 |
+| ss_hot | 3.31 | 1.83 | 2.04 | 77.19 | 0.41 | 0.78 | 2.29 | 6.46 | 0.005 | 9.87 |
+| ff_cold | 2.37 | 1.26 | 0.90 | 79.19 | 0.25 | 0.73 | 2.17 | 2.89 | 0.004 | 7.43 |
+
+All in ns; decision_errors is 0 at every corner. In the whole converter at tt (vin = 0.5009 V) the strobe rises 0.30 to 0.36 ns after the early-edge switches and 0.65 to 0.69 ns before the first bottom plate moves, and b_sum and a_top open within 3 ps. The conversion gives 768 (0.46 LSB), and 578 at vin = 0.1289 V (0.003 LSB).
+
+## What remains
+
+From the early edge to the strobe the output still moves by about 3.5% of the residue (17.5 mV on the 0.5 V transfer residue, strobe_shift_mv in adc_dc). The move starts with the strobe itself: the comparators' input pairs kick an OTA output that has no feedback after the early edge. It shifts the thresholds to about +-0.259 V, which the redundancy corrects for D1 to D8, and for D9 it is worth about 0.02 LSB at the input.
+
+The comparator's 4 ns decision budget at 1 mV is longer than the 3.1 to 4.1 ns from the strobe to the next phase's dac term. The comparators as drawn decide 1 mV in 1.15 to 2.39 ns (comp_delay), which leaves about 1.7 ns or more at every corner; clock_decision_before_dac itself is measured at 100 mV past the thresholds, where the decision takes 0.91 to 1.77 ns.
