@@ -1,40 +1,54 @@
-ota_loop: differential and common-mode loop gain of the ota in the amplify and transfer phases
+ota_loop: differential and common-mode loop gain of the ota in the amplify and transfer phases, and its gain over the output swing
 
 .include $ROOT/spice/trim_held.sp
 .param mode=0
 .param on={vdd} off=0
 
 * one copy of the circuit for each injection, so that all four land in one plot; each has its own
-* references because the injected currents would otherwise couple through them
+* supplies, bias and ladder because the injected currents would otherwise couple through them
 xdv loop vinj=1 iinj=0 sign=-1
 xdi loop vinj=0 iinj=1 sign=-1
 xcv loop vinj=1 iinj=0 sign=1
 xci loop vinj=0 iinj=1 sign=1
 
-.subckt loop vinj=0 iinj=0 sign=1
+* five more copies with the differential output held from -1 V to +1 V, for the gain over the swing
+xs0 loop vinj=1 iinj=0 sign=-1 swing=-1
+xs1 loop vinj=1 iinj=0 sign=-1 swing=-0.5
+xs2 loop vinj=1 iinj=0 sign=-1 swing=0
+xs3 loop vinj=1 iinj=0 sign=-1 swing=0.5
+xs4 loop vinj=1 iinj=0 sign=-1 swing=1
 
-* supplies and references
+.subckt loop vinj=0 iinj=0 sign=1 swing=0
+
+* supplies
 vdd avdd 0 {vdd}
-vcm_src vcm_s 0 1.65
-rcm vcm_s vcm 10
+vdvdd dvdd 0 {dvdd}
+vota avdd avdd_ota 0
+
+* reference through 10 ohm, and the ladder for vcm and the thresholds
 vrefp_src vrefp_s 0 2.15
 rrefp vrefp_s vrefp 10
 vrefn_src vrefn_s 0 1.15
 rrefn vrefn_s vrefn 10
+xladder vrefp vrefn vcm vthp vthn 0 ref_ladder
 
-* stands in for the constant-gm bias, about 0.62x typical at slow cold, 0.85x at fast cold, 1.35x at slow hot
-bbias avdd ibias i=10u*(temper < 0 ? (v(avdd) < 3.3 ? 0.62 : 0.85) : (temper > 100 ? 1.35 : 1))
+* bias, its second output into a diode like the second channel's input
+xbias ibias_out ibias2 avdd 0 bias
+vibias ibias_out ibias 0
+xmload2 ibias2 ibias2 0 0 sg13_hv_nmos w=4u l=2u
 
 * loop broken at both ota outputs: oap/oan drive, outp/outn are the rest of the circuit
-xota sumn sump oap oan cmc ibias vcmref avdd 0 ota
+xota sumn sump oap oan cmc ibias vcmref avdd_ota 0 ota
 vzp outp oap dc 0 ac {vinj}
 vzn outn oan dc 0 ac {sign*vinj}
 izp 0 outp dc 0 ac {iinj}
 izn 0 outn dc 0 ac {sign*iinj}
 
-* DC paths only: unity feedback and the charge balance of the sensing capacitors
-lfp outp sump 1g
-lfn outn sumn 1g
+* DC paths only: unity feedback with the output held at swing, and the charge balance of the sensing capacitors
+lfp outp fbp 1g
+vswp fbp sump dc {swing/2}
+lfn outn fbn 1g
+vswn sumn fbn dc {swing/2}
 ecm1 cmset cmhalf outp vcm 0.5
 ecm2 cmhalf vcmref outn vcm 0.5
 lcm cmset cmc 1g
@@ -97,76 +111,125 @@ xbankb vcm vcm outp outn sump sumn vrefp vrefn vcm
 + tb0 tb1 tb2 tb3 tb0_b tb1_b tb2_b tb3_b avdd 0 mdac_bank
 
 * idle switches of mdac_core, open
-xmn_idle_op outp 0 vcm 0 sg13_hv_nmos w=20u l=0.6u ng=2
-xmp_idle_op outp avdd vcm avdd sg13_hv_pmos w=40u l=0.5u ng=4
-xmn_idle_on outn 0 vcm 0 sg13_hv_nmos w=20u l=0.6u ng=2
-xmp_idle_on outn avdd vcm avdd sg13_hv_pmos w=40u l=0.5u ng=4
+xmn_idle_o outp 0 outn 0 sg13_hv_nmos w=20u l=0.6u ng=2
+xmp_idle_o outp avdd outn avdd sg13_hv_pmos w=40u l=0.5u ng=4
 xmn_idle_sp sump 0 vcm 0 sg13_hv_nmos w=10u l=0.6u ng=2
 xmp_idle_sp sump avdd vcm avdd sg13_hv_pmos w=20u l=0.5u ng=4
 xmn_idle_sn sumn 0 vcm 0 sg13_hv_nmos w=10u l=0.6u ng=2
 xmp_idle_sn sumn avdd vcm avdd sg13_hv_pmos w=20u l=0.5u ng=4
 
-* wire loads as in mdac_core, and the two comparators' inputs
+* comparators, strobe held low in reset
+vstrobe strobe 0 0
+xcomphi outp outn vthp vthn strobe qh qh_b dh avdd dvdd 0 comparator
+xcomplo outp outn vthn vthp strobe ql ql_b dl avdd dvdd 0 comparator
+
+* wire loads of mdac_core and of the analog top
 cw_outp outp 0 50f
 cw_outn outn 0 50f
 cw_sump sump 0 20f
 cw_sumn sumn 0 20f
-ccomp_p outp 0 60f
-ccomp_n outn 0 60f
+cw_top_outp outp 0 30f
+cw_top_outn outn 0 30f
+cw_vcm vcm 0 50f
+cw_vthp vthp 0 20f
+cw_vthn vthn 0 20f
+cw_qh qh 0 15f
+cw_ql ql 0 15f
 
 .ends loop
-
 .control
-* a missing crossover leaves a margin of 0
+* operating point: currents, and the output levels of the swing copies; a copy
+* whose output misses its level by more than 20 mV fails the swing gain
+op
+let ibias_ua = 1e6*v.xdv.vibias#branch
+let supply_ua = 1e6*v.xdv.vota#branch
+echo operating point: ibias $&ibias_ua uA, ota supply $&supply_ua uA
+set held = 0
+foreach index 0 1 2 3 4
+  let level = 1000
+  let level = v(xs{$index}.outp) - v(xs{$index}.outn)
+  echo swing copy $index: output $&level V
+  if abs(level - ($index - 2)/2) < 0.02
+    let count = $held + 1
+    set held = $&count
+    unlet count
+  end
+  unlet level
+end
+
+* every result is preset to a failing value and every vector is dropped after
+* use, so a step that fails cannot pass on a value left from an earlier step
+set least = 1000
 foreach phase 0 1
   alterparam mode = $phase
   reset
   ac dec 40 100 10g
 
   * differential loop by Tian's method, from the voltage and the current injection
-  let tv = -(v(xdv.oap) - v(xdv.oan))/(v(xdv.outp) - v(xdv.outn))
-  let x = (v.xdi.vzp#branch - v.xdi.vzn#branch)/2
-  let ti = x/(1 - x)
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
+  let tvd = -(v(xdv.oap) - v(xdv.oan))/(v(xdv.outp) - v(xdv.outn))
+  let xd = (v.xdi.vzp#branch - v.xdi.vzn#branch)/2
+  let tid = xd/(1 - xd)
+  let td = (tvd*tid - 1)/(tvd + tid + 2)
+  let tdbd = db(td)
+  let tphd = 180/pi*cph(td)
   let fc = 0
   let phc = -180
-  meas ac fc when tdb=0 fall=1
+  meas ac fc when tdbd=0 fall=1
   if fc > 0
-    meas ac phc find tph at=fc
+    meas ac phc find tphd at=fc
   end
   let margin = 180 + phc
   set pm$phase = $&margin
+
   * ota gain at 100 Hz, where the 1 GH paths are still open and the load is not yet felt
+  let gain = 0
   let ota = db((v(xdv.oap) - v(xdv.oan))/(v(xdv.sumn) - v(xdv.sump)))
   let gain = ota[0]
   set gain$phase = $&gain
   echo phase $phase differential: crossover $&fc Hz, margin $&margin deg, ota gain $&gain dB
+  unlet tvd xd tid td tdbd tphd fc phc margin gain ota
 
   * common-mode loop
-  let tv = -(v(xcv.oap) + v(xcv.oan))/(v(xcv.outp) + v(xcv.outn))
-  let x = (v.xci.vzp#branch + v.xci.vzn#branch)/2
-  let ti = x/(1 - x)
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
+  let tvc = -(v(xcv.oap) + v(xcv.oan))/(v(xcv.outp) + v(xcv.outn))
+  let xc = (v.xci.vzp#branch + v.xci.vzn#branch)/2
+  let tic = xc/(1 - xc)
+  let tc = (tvc*tic - 1)/(tvc + tic + 2)
+  let tdbc = db(tc)
+  let tphc = 180/pi*cph(tc)
   let fcm = 0
   let phcm = -180
-  meas ac fcm when tdb=0 fall=1
+  meas ac fcm when tdbc=0 fall=1
   if fcm > 0
-    meas ac phcm find tph at=fcm
+    meas ac phcm find tphc at=fcm
   end
   let margin = 180 + phcm
   set cm$phase = $&margin
   echo phase $phase common mode: crossover $&fcm Hz, margin $&margin deg
+  unlet tvc xc tic tc tdbc tphc fcm phcm margin
+
+  * gain over the swing at 100 Hz
+  foreach index 0 1 2 3 4
+    let gain = 0
+    let ota = db((v(xs{$index}.oap) - v(xs{$index}.oan))/(v(xs{$index}.sumn) - v(xs{$index}.sump)))
+    let gain = ota[0]
+    echo phase $phase swing copy $index: ota gain $&gain dB
+    let least = $least
+    let least = (least + gain - abs(least - gain))/2
+    set least = $&least
+    unlet gain ota least
+  end
 end
 
 let pm_deg = ($pm0 + $pm1 - abs($pm0 - $pm1))/2
 let cm_pm_deg = ($cm0 + $cm1 - abs($cm0 - $cm1))/2
 let dc_gain_db = ($gain0 + $gain1 - abs($gain0 - $gain1))/2
+let swing_gain_db = $least
+if $held < 5
+  let swing_gain_db = 0
+end
 echo pm_deg = $&pm_deg
 echo cm_pm_deg = $&cm_pm_deg
 echo dc_gain_db = $&dc_gain_db
+echo swing_gain_db = $&swing_gain_db
 .endc
 .end

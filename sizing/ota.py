@@ -16,12 +16,19 @@ BRANCH = TAIL / 2
 GM_SLOW = 1.85e-3
 UNIT = IBIAS / 2
 
-# headroom left across the folding sources and the sinks at typical
-V_SOURCE = 0.45
-V_SINK = 0.55
+# drain voltages of the folding sources and the sinks at typical, as the replica bias sets them
+V_SOURCE = 0.31
+V_SINK = 0.40
 
-# threshold rise of the cascodes, whose sources sit V_SOURCE or V_SINK off their bulk, from the operating point
-BODY = 0.18
+# the pmos stack has 0.85 V under a 2.15 V output at 3.0 V, so the folding sources and
+# pmos cascodes are this much wider than their gm/id 7 and 8 widths
+PMOS_WIDEN = 1.5
+
+# replica bias: the lower replica is wider than its 10 uA share so that it runs just out of
+# saturation, and the cascode replica narrower so that its extra overdrive is the margin
+REPLICA_LOWER = 1.25
+REPLICA_CASCODE_P = 1 / 6
+REPLICA_CASCODE_N = 1 / 10
 
 
 def fingers_of(width, finger):
@@ -68,40 +75,43 @@ def size():
 
     # pmos folding sources: cmc-controlled half at l=0.6 to keep cmc light, fixed half at l=1 for output resistance
     unit_ctrl = gmid.width("pmos", 0.6, 7.0, UNIT, vds=V_SOURCE, finger=2.75, **TYPICAL)
-    unit_ctrl = round(unit_ctrl * 4) / 4
+    unit_ctrl = round(unit_ctrl * 4) / 4 * PMOS_WIDEN
     unit_fixed = gmid.width("pmos", 1.0, 7.0, UNIT, vds=V_SOURCE, finger=4.75, **TYPICAL)
-    unit_fixed = round(unit_fixed * 20) / 20
-    row("xm5,6", "p", 45 * unit_ctrl, 0.6, 45, "controlled half, 225 uA at gm/id 7")
-    row("xm3,4", "p", 45 * unit_fixed, 1.0, 45, "fixed half, 225 uA at gm/id 7")
+    unit_fixed = round(unit_fixed * 20) / 20 * PMOS_WIDEN
+    density = UNIT / (unit_fixed * 1e-6)
+    gm_id_fold = gm_id_at_density("pmos", 1.0, density, vds=V_SOURCE, finger=unit_fixed, **TYPICAL)
+    row("xm5,6", "p", 45 * unit_ctrl, 0.6, 45, "controlled half, 225 uA")
+    row("xm3,4", "p", 45 * unit_fixed, 1.0, 45, f"fixed half, 225 uA at gm/id {gm_id_fold:.1f}")
     row("xmb2", "p", 2 * unit_ctrl, 0.6, 2, "vcmref replica of the controlled half")
-    row("xmb4,7", "p", 2 * unit_fixed, 1.0, 2, "vbp replica of the fixed half")
+    row("xmb4,7", "p", 2 * unit_fixed, 1.0, 2, "vbp replica of the fixed half, and the 10 uA of the nmos cascode bias")
     cgg_ctrl = gmid.lookup("pmos", 0.6, 7.0, "cgg_w", vds=V_SOURCE, finger=2.75, **TYPICAL) * 45 * unit_ctrl * 1e-6
 
-    # pmos cascode at l=0.8 and gm/id 8
+    # pmos cascode at l=0.8
     width = gmid.width("pmos", 0.8, 8.0, BRANCH, vds=1.0, finger=5.0, **TYPICAL)
     fingers, width_pc = fingers_of(width, 5.0)
-    row("xm7,8", "p", width_pc, 0.8, fingers, "cascode, gm/id 8")
-    row("xmb2c,4c", "p", width_pc * 2 * UNIT / BRANCH, 0.8, 2, "cascode replicas at 10 uA")
+    width_pc *= PMOS_WIDEN
+    finger_pc = width_pc / fingers
+    gm_id_pc = gm_id_at_density("pmos", 0.8, BRANCH / (width_pc * 1e-6), vds=1.0, finger=finger_pc, **TYPICAL)
+    row("xm7,8", "p", width_pc, 0.8, fingers, f"cascode, gm/id {gm_id_pc:.1f}")
+    row("xmb2c,4c", "p", 2 * finger_pc, 0.8, 2, "cascode replicas at 10 uA")
 
-    # wide-swing cascode bias diodes at 10 uA
-    vgs_nc = vgs_at_density("nmos", 2.0, BRANCH / (45 * unit * 1e-6), vds=1.0, finger=5.75, **TYPICAL)
-    density = density_at_vgs("nmos", 2.0, vgs_nc + V_SINK + BODY, vds=1.5, finger=0.5, **TYPICAL)
-    row("xmb8", "n", round(2 * UNIT / density * 1e6 * 20) / 20, 2.0, 1, f"vbnc = {vgs_nc + V_SINK + BODY:.2f} V")
-    vsg_pc = vgs_at_density("pmos", 0.8, BRANCH / (width_pc * 1e-6), vds=1.0, finger=5.0, **TYPICAL)
-    density = density_at_vgs("pmos", 0.8, vsg_pc + V_SOURCE + BODY, vds=1.5, finger=0.5, **TYPICAL)
-    row("xmb6", "p", round(2 * UNIT / density * 1e6 * 20) / 20, 0.8, 1, f"vbpc = avdd - {vsg_pc + V_SOURCE + BODY:.2f} V")
+    # replica cascode biases at 10 uA
+    row("xmb6", "p", round(REPLICA_LOWER * 2 * unit_fixed, 1), 1.0, 2, "lower replica of the folding source")
+    row("xmb6c", "p", REPLICA_CASCODE_P * 2 * finger_pc, 0.8, 2, "cascode replica, diode on vbpc")
+    row("xmb9", "n", REPLICA_LOWER * 2 * unit, 2.0, 2, "lower replica of the sink")
+    row("xmb8", "n", REPLICA_CASCODE_N * 2 * unit, 2.0, 2, "cascode replica, diode on vbnc")
 
     # folding node pole and dc gain, typical
-    gm_pc = gmid.lookup("pmos", 0.8, 8.0, "gm_id", vds=1.0, finger=5.0, **TYPICAL) * BRANCH
-    c_fold = (gmid.lookup("pmos", 0.8, 8.0, "cgg_w", vds=1.0, finger=5.0, **TYPICAL) * width_pc
-              + gmid.lookup("pmos", 0.6, 7.0, "cdd_w", vds=V_SOURCE, finger=2.75, **TYPICAL) * 45 * unit_ctrl
-              + gmid.lookup("pmos", 1.0, 7.0, "cdd_w", vds=V_SOURCE, finger=4.75, **TYPICAL) * 45 * unit_fixed
+    gm_pc = gm_id_pc * BRANCH
+    c_fold = (gmid.lookup("pmos", 0.8, gm_id_pc, "cgg_w", vds=1.0, finger=finger_pc, **TYPICAL) * width_pc
+              + gmid.lookup("pmos", 0.6, gm_id_fold, "cdd_w", vds=V_SOURCE, finger=unit_ctrl, **TYPICAL) * 45 * unit_ctrl
+              + gmid.lookup("pmos", 1.0, gm_id_fold, "cdd_w", vds=V_SOURCE, finger=unit_fixed, **TYPICAL) * 45 * unit_fixed
               + gmid.lookup("nmos", 0.6, gm_id_typ, "cdd_w", vds=2.0, finger=5.5, **TYPICAL) * width_in) * 1e-6
     gds = lambda device, length, g, current, vds, finger: g * current / gmid.lookup(
         device, length, g, "gm_gds", vds=vds, finger=finger, **TYPICAL)
-    g_fold = (gds("nmos", 0.6, gm_id_typ, BRANCH, 2.0, 5.5) + gds("pmos", 0.6, 7.0, BRANCH, V_SOURCE, 2.75)
-              + gds("pmos", 1.0, 7.0, BRANCH, V_SOURCE, 4.75))
-    r_up = gmid.lookup("pmos", 0.8, 8.0, "gm_gds", vds=1.0, finger=5.0, **TYPICAL) / g_fold
+    g_fold = (gds("nmos", 0.6, gm_id_typ, BRANCH, 2.0, 5.5) + gds("pmos", 0.6, gm_id_fold, BRANCH, V_SOURCE, unit_ctrl)
+              + gds("pmos", 1.0, gm_id_fold, BRANCH, V_SOURCE, unit_fixed))
+    r_up = gmid.lookup("pmos", 0.8, gm_id_pc, "gm_gds", vds=1.0, finger=finger_pc, **TYPICAL) / g_fold
     r_down = (gmid.lookup("nmos", 2.0, 9.0, "gm_gds", vds=1.0, finger=5.75, **TYPICAL)
               / gds("nmos", 2.0, 9.0, BRANCH, V_SINK, 5.75))
     r_out = 1 / (1 / r_up + 1 / r_down)
