@@ -138,8 +138,8 @@ cw_ql ql 0 15f
 
 .ends loop
 .control
-* operating point: currents, and the output levels of the swing copies; a copy
-* whose output misses its level by more than 20 mV fails the swing gain
+* operating point and the output levels of the swing copies, where a level that
+* is missed by more than 20 mV fails the swing gain
 op
 let ibias_ua = 1e6*v.xdv.vibias#branch
 let supply_ua = 1e6*v.xdv.vota#branch

@@ -21,8 +21,8 @@ V_SOURCE = 0.31
 V_SINK = 0.40
 
 # the pmos stack has 0.85 V under a 2.15 V output at 3.0 V, so the folding sources and
-# pmos cascodes are this much wider than their gm/id 7 and 8 widths
-PMOS_WIDEN = 1.5
+# pmos cascodes are twice their gm/id 7 and 8 widths
+PMOS_WIDEN = 2.0
 
 # replica bias: the lower replica is wider than its 10 uA share so that it runs just out of
 # saturation, and the cascode replica narrower so that its extra overdrive is the margin

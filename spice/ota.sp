@@ -7,25 +7,25 @@ xmb0c ibias vbnc biasn vss sg13_hv_nmos w=11.5u l=2u ng=2 ; two fingers of xm9
 * vcmref, the gate level of the controlled folding half
 xmb1 refn ibias vss vss sg13_hv_nmos w=11.5u l=2u ng=2 ; 10 uA
 xmb1c vcmref vbnc refn vss sg13_hv_nmos w=11.5u l=2u ng=2 ; two fingers of xm9
-xmb2 refp vcmref avdd avdd sg13_hv_pmos w=8.25u l=0.6u ng=2 ; two fingers of xm5 and xm6
-xmb2c vcmref vbpc refp avdd sg13_hv_pmos w=15u l=0.8u ng=2 ; two fingers of xm7
+xmb2 refp vcmref avdd avdd sg13_hv_pmos w=11u l=0.6u ng=2 ; two fingers of xm5 and xm6
+xmb2c vcmref vbpc refp avdd sg13_hv_pmos w=20u l=0.8u ng=2 ; two fingers of xm7
 
 * vbp, the gate level of the fixed folding half
 xmb3 vbp ibias vss vss sg13_hv_nmos w=10.7u l=2u ng=2 ; narrowed 7% for its 2.4 V vds, no cascode to keep start-up safe
-xmb4 fixp vbp avdd avdd sg13_hv_pmos w=14.7u l=1u ng=2 ; two fingers of xm3 and xm4
-xmb4c vbp vbpc fixp avdd sg13_hv_pmos w=15u l=0.8u ng=2 ; two fingers of xm7
+xmb4 fixp vbp avdd avdd sg13_hv_pmos w=19.6u l=1u ng=2 ; two fingers of xm3 and xm4
+xmb4c vbp vbpc fixp avdd sg13_hv_pmos w=20u l=0.8u ng=2 ; two fingers of xm7
 
 * pmos cascode bias from a replica of the folding source and cascode stack
-* xmb6 is 1.25 times wider than its 10 uA share, so it runs just out of saturation
-* and follows its own saturation voltage; the narrow cascode replica xmb6c adds its
-* extra overdrive, which lifts the folding sources' vds clear of their saturation
+* xmb6 is 1.25 times wider than its 10 uA share, so it runs just out of saturation and
+* its drain follows its own saturation voltage, and the narrow cascode replica xmb6c on
+* top adds the extra overdrive that keeps the folding sources clear of saturation
 xmb5 vbpc ibias vss vss sg13_hv_nmos w=11.5u l=2u ng=2 ; 10 uA
-xmb6 repp vbp avdd avdd sg13_hv_pmos w=18.4u l=1u ng=2 ; 1.25 times two fingers of xm3
-xmb6c vbpc vbpc repp avdd sg13_hv_pmos w=2.5u l=0.8u ng=2 ; one sixth of two fingers of xm7, about 0.15 V of margin
+xmb6 repp vbp avdd avdd sg13_hv_pmos w=24.5u l=1u ng=2 ; 1.25 times two fingers of xm3
+xmb6c vbpc vbpc repp avdd sg13_hv_pmos w=3.33u l=0.8u ng=2 ; one sixth of two fingers of xm7, folding sources 0.1 to 0.17 V above saturation
 
 * nmos cascode bias from a replica of the sink and cascode stack, built as above
-xmb7 vbnc vbp avdd avdd sg13_hv_pmos w=14.7u l=1u ng=2 ; 10 uA, two fingers of xm3
-xmb8 vbnc vbnc repn vss sg13_hv_nmos w=1.15u l=2u ng=2 ; one tenth of two fingers of xm9, the nmos side has room to spare
+xmb7 vbnc vbp avdd avdd sg13_hv_pmos w=19.6u l=1u ng=2 ; 10 uA, two fingers of xm3
+xmb8 vbnc vbnc repn vss sg13_hv_nmos w=1.15u l=2u ng=2 ; one tenth of two fingers of xm9, sinks 0.13 to 0.35 V above saturation
 xmb9 repn ibias vss vss sg13_hv_nmos w=14.375u l=2u ng=2 ; 1.25 times two fingers of xm11
 
 * input pair and tail
@@ -34,14 +34,14 @@ xm1 foldn inp tail vss sg13_hv_nmos w=66u l=0.6u ng=12 ; gm 1.85 mS at ss_cold, 
 xm2 foldp inn tail vss sg13_hv_nmos w=66u l=0.6u ng=12 ; gm 1.85 mS at ss_cold, gm/id 13
 
 * folding sources: a fixed half and a half steered by cmc, whose rise lowers the output common mode
-xm3 foldn vbp avdd avdd sg13_hv_pmos w=330.75u l=1u ng=45 ; 225 uA at gm/id 8, wide to lower its saturation voltage
-xm4 foldp vbp avdd avdd sg13_hv_pmos w=330.75u l=1u ng=45 ; 225 uA at gm/id 8, wide to lower its saturation voltage
-xm5 foldn cmc avdd avdd sg13_hv_pmos w=185.625u l=0.6u ng=45 ; 225 uA at gm/id 8, short to keep cmc light
-xm6 foldp cmc avdd avdd sg13_hv_pmos w=185.625u l=0.6u ng=45 ; 225 uA at gm/id 8, short to keep cmc light
+xm3 foldn vbp avdd avdd sg13_hv_pmos w=441u l=1u ng=45 ; 225 uA at gm/id 9, wide to lower its saturation voltage
+xm4 foldp vbp avdd avdd sg13_hv_pmos w=441u l=1u ng=45 ; 225 uA at gm/id 9, wide to lower its saturation voltage
+xm5 foldn cmc avdd avdd sg13_hv_pmos w=247.5u l=0.6u ng=45 ; 225 uA at gm/id 9, short to keep cmc light
+xm6 foldp cmc avdd avdd sg13_hv_pmos w=247.5u l=0.6u ng=45 ; 225 uA at gm/id 9, short to keep cmc light
 
 * cascodes and sinks
-xm7 outn vbpc foldn avdd sg13_hv_pmos w=337.5u l=0.8u ng=45 ; gm/id 9, wide so that the stack fits under a 2.15 V output at 3.0 V
-xm8 outp vbpc foldp avdd sg13_hv_pmos w=337.5u l=0.8u ng=45 ; gm/id 9, wide so that the stack fits under a 2.15 V output at 3.0 V
+xm7 outn vbpc foldn avdd sg13_hv_pmos w=450u l=0.8u ng=45 ; gm/id 10, wide so that the stack fits under a 2.15 V output at 3.0 V
+xm8 outp vbpc foldp avdd sg13_hv_pmos w=450u l=0.8u ng=45 ; gm/id 10, wide so that the stack fits under a 2.15 V output at 3.0 V
 xm9 outn vbnc sinkn vss sg13_hv_nmos w=258.75u l=2u ng=45 ; fingers of the sinks, long for output resistance
 xm10 outp vbnc sinkp vss sg13_hv_nmos w=258.75u l=2u ng=45 ; fingers of the sinks, long for output resistance
 xm11 sinkn ibias vss vss sg13_hv_nmos w=258.75u l=2u ng=45 ; 225 uA at gm/id 9

@@ -10,8 +10,8 @@ The cascode gate levels came from single diodes (xmb6, xmb8) running at many tim
 
 ## Fix
 
-Each cascode level now comes from a replica of the stack that it biases at 10 uA. The replica of the lower device (xmb6 for the folding sources, xmb9 for the sinks) has the gate voltage of the devices it copies and is 1.25 times wider than its share, so it runs just out of saturation and its drain follows its own saturation voltage. A narrow replica of the cascode (one sixth of its share on the PMOS side, one tenth on the NMOS side) sits on top as a diode and adds the margin. The folding sources and PMOS cascodes were widened by 1.5 times, because at 3.0 V the PMOS stack has only 0.85 V under a 2.15 V output.
+Each cascode level now comes from a replica of the stack that it biases at 10 uA. The replica of the lower device (xmb6 for the folding sources, xmb9 for the sinks) has the gate voltage of the devices it copies and is 1.25 times wider than its share, so it runs just out of saturation and its drain follows its own saturation voltage. A narrow replica of the cascode (one sixth of its share on the PMOS side, one tenth on the NMOS side) sits on top as a diode and adds the margin. The folding sources and PMOS cascodes are about twice as wide as before, because at 3.0 V the PMOS stack has only 0.85 V under a 2.15 V output.
 
-A first replica with a 1.5 times wider lower device and a cascode replica of one quarter of its share held the lower devices only 60 to 70 mV above saturation. Their output conductance is still several times its flat value there, and the gain at balance fell to 71.7 dB at ss_hot.
+A first replica with a 1.5 times wider lower device and a cascode replica of one quarter of its share held the lower devices only 60 to 70 mV above saturation. Their output conductance is still several times its flat value there, and the gain at balance fell to 71.7 dB at ss_hot. With the PMOS devices 1.5 times wider the four corners passed (75.4 dB at ss_hot), but the crossing at ss and 125 C with fast resistors, where the bias gives 1.58 times its typical current, read 71.0 dB. Twice the width gives 73.9 dB there.
 
-At ss_hot the folding sources now sit at 0.39 V against a saturation voltage of 0.23 V, the sinks at 0.53 V, and the PMOS cascode keeps 0.46 V at the top of the swing. The smallest gain over the swing is 75.4 dB at ss_hot and at least 78.6 dB at the other three corners. In a supply ramp from 0 V over 1 us, with the bias cell feeding the OTA, the supply current is within 1% of its final value 2 us after the start at each corner, and the cascode levels reach their operating-point values.
+At ss_hot the folding sources now sit at 0.35 V against a saturation voltage of 0.21 V, the sinks at 0.53 V against 0.24 V, and the PMOS cascode keeps 0.51 V at the top of the swing. The smallest gain over the swing is 76.7 dB at ss_hot and at least 78.7 dB at the other three corners. In a supply ramp from 0 V over 1 us, with the bias cell feeding the OTA, the supply current is within 2% of its final value 2 us after the ramp begins and within 0.1% at 5 us at each corner, and the cascode levels reach their operating-point values.
