@@ -1,161 +1,243 @@
-mdac_gain: residue gain of both banks at the held trim codes from two DC levels
+mdac_gain: residue gain of both banks at the held trim codes, residues out to plus and minus 1 V
 .include $ROOT/spice/mdac_core.sp
 .include $ROOT/spice/trim_held.sp
 
-* supplies and references, fed through 10 ohm
-vdd avdd 0 {vdd}
-vcm_src vcm_s 0 1.65
-rcm vcm_s vcm 10
-vrefp_src vrefp_s 0 2.15
-rrefp vrefp_s vrefp 10
-vrefn_src vrefn_s 0 1.15
-rrefn vrefn_s vrefn 10
+* clock schedule: bank A tracks from the operating point for six cycles, as
+* long as the output common mode and vcm take to recover from it, and the
+* sequences start at t0; a mode edge follows the CLK edge by 1 ns, as out of the logic
+.param tclk=166.667n t0={10n+6*tclk}
+.param r1={t0+tclk+1n} r2={t0+2*tclk+1n} r3={t0+3*tclk+1n} r4={t0+4*tclk+1n} r5={t0+5*tclk+1n} r6={t0+6*tclk+1n}
+.param f1={t0+1.5*tclk+1n} f2={t0+2.5*tclk+1n} f3={t0+3.5*tclk+1n} f4={t0+4.5*tclk+1n} f5={t0+5.5*tclk+1n}
 
-* stands in for the constant-gm bias, about 0.62x typical at slow cold, 0.85x at fast cold, 1.35x at slow hot
-bbias avdd ibias i=10u*(temper < 0 ? (v(avdd) < 3.3 ? 0.62 : 0.85) : (temper > 100 ? 1.35 : 1))
+* supplies and reference, 10 ohm source
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrefp_src refp_src 0 2.15
+vrefn_src refn_src 0 1.15
+rrefp refp_src vrefp 10
+rrefn refn_src vrefn 10
 
-xcore inp inn vrefp vrefn vcm ibias outp outn
+* input through 1 kohm a side: 0.5 V, then 1.0 V, then 0.75 V, each stepped while bank A is not tracking
+vinp_src inp_src 0 pwl(0 1.9 {r2} 1.9 {r2+1n} 2.15 {r4} 2.15 {r4+1n} 2.025)
+vinn_src inn_src 0 pwl(0 1.4 {r2} 1.4 {r2+1n} 1.15 {r4} 1.15 {r4+1n} 1.275)
+rinp inp_src vinp 1k
+rinn inn_src vinn 1k
+
+* clock with 1 ns edges
+vclk_src clk_src 0 pulse(0 {dvdd} 10n 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_src clk 50
+
+* held trim codes
+vta0 ta0 0 {dvdd*(floor(trim_a/1) - 2*floor(trim_a/2))}
+vta1 ta1 0 {dvdd*(floor(trim_a/2) - 2*floor(trim_a/4))}
+vta2 ta2 0 {dvdd*(floor(trim_a/4) - 2*floor(trim_a/8))}
+vta3 ta3 0 {dvdd*(floor(trim_a/8) - 2*floor(trim_a/16))}
+vtb0 tb0 0 {dvdd*(floor(trim_b/1) - 2*floor(trim_b/2))}
+vtb1 tb1 0 {dvdd*(floor(trim_b/2) - 2*floor(trim_b/4))}
+vtb2 tb2 0 {dvdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
+vtb3 tb3 0 {dvdd*(floor(trim_b/8) - 2*floor(trim_b/16))}
+
+* modes, three sequences of track, transfer, bank B and bank A
+vtrack1_n track1_n 0 pwl(0 0 {f1} 0 {f1+1n} {dvdd} {f2} {dvdd} {f2+1n} 0 {f3} 0 {f3+1n} {dvdd}
++ {f4} {dvdd} {f4+1n} 0 {f5} 0 {f5+1n} {dvdd})
+vconv1 conv1 0 pwl(0 0 {f1} 0 {f1+1n} {dvdd} {f2} {dvdd} {f2+1n} 0 {f3} 0 {f3+1n} {dvdd}
++ {f4} {dvdd} {f4+1n} 0 {f5} 0 {f5+1n} {dvdd})
+vtrack2_n track2_n 0 pwl(0 0 {r1} 0 {r1+1n} {dvdd})
+vxfer2 xfer2 0 pwl(0 0 {r1} 0 {r1+1n} {dvdd} {r2} {dvdd} {r2+1n} 0 {r3} 0 {r3+1n} {dvdd}
++ {r4} {dvdd} {r4+1n} 0 {r5} 0 {r5+1n} {dvdd} {r6} {dvdd} {r6+1n} 0)
+vconv2 conv2 0 pwl(0 0 {r2} 0 {r2+1n} {dvdd} {r3} {dvdd} {r3+1n} 0 {r4} 0 {r4+1n} {dvdd}
++ {r5} {dvdd} {r5+1n} 0 {r6} 0 {r6+1n} {dvdd})
+
+* D = +1 held in every amplify phase; the comparators would take D = 0 on a
+* residue near zero, so the decisions come from these sources and the
+* comparators below are strobed as load only
+vdh_force dh_force 0 {dvdd}
+vdl_force dl_force 0 {dvdd}
+
+* second channel's bias input
+xmload2 ibias2 ibias2 0 0 sg13_hv_nmos w=4u l=2u
+
+* bias and reference
+xbias ibias ibias2 avdd 0 bias
+xladder vrefp vrefn vcm vthp vthn 0 ref_ladder
+
+* clock path
+xlsclk clk clk_hv clk_hv_b avdd dvdd 0 level_shifter
+xclkgen clk_hv p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b strobe avdd 0 clock_gen
+
+* mode signals; the track modes arrive active low
+xlst1 track1_n track1_n_hv track1_hv avdd dvdd 0 level_shifter
+xlst2 track2_n track2_n_hv track2_hv avdd dvdd 0 level_shifter
+xlsx2 xfer2 xfer2_hv xfer2_hv_b avdd dvdd 0 level_shifter
+xlsc1 conv1 conv1_hv conv1_hv_b avdd dvdd 0 level_shifter
+xlsc2 conv2 conv2_hv conv2_hv_b avdd dvdd 0 level_shifter
+xlsdh dh_force qh qh_force_b avdd dvdd 0 level_shifter
+xlsdl dl_force ql ql_force_b avdd dvdd 0 level_shifter
+
+* trim codes
+xlsa0 ta0 ta0_hv ta0_hv_b avdd dvdd 0 level_shifter
+xlsa1 ta1 ta1_hv ta1_hv_b avdd dvdd 0 level_shifter
+xlsa2 ta2 ta2_hv ta2_hv_b avdd dvdd 0 level_shifter
+xlsa3 ta3 ta3_hv ta3_hv_b avdd dvdd 0 level_shifter
+xlsb0 tb0 tb0_hv tb0_hv_b avdd dvdd 0 level_shifter
+xlsb1 tb1 tb1_hv tb1_hv_b avdd dvdd 0 level_shifter
+xlsb2 tb2 tb2_hv tb2_hv_b avdd dvdd 0 level_shifter
+xlsb3 tb3 tb3_hv tb3_hv_b avdd dvdd 0 level_shifter
+
+* switch drives
+xswitch p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
++ track1_hv track2_hv xfer2_hv conv1_hv conv2_hv qh ql
++ a_in a_in_b a_top a_top_b a_cso a_cso_b a_cfo a_cfo_b a_sum a_sum_b a_dp a_dp_b a_dz a_dz_b a_dn a_dn_b
++ b_top b_top_b b_cso b_cso_b b_cfo b_cfo_b b_sum b_sum_b b_dp b_dp_b b_dz b_dz_b b_dn b_dn_b
++ idle idle_b avdd 0 switch_ctrl
+
+* mdac
+xcore vinp vinn vrefp vrefn vcm ibias outp outn
 + a_in a_in_b a_top a_top_b a_cso a_cso_b a_cfo a_cfo_b a_sum a_sum_b a_dp a_dp_b a_dz a_dz_b a_dn a_dn_b
 + b_top b_top_b b_cso b_cso_b b_cfo b_cfo_b b_sum b_sum_b b_dp b_dp_b b_dz b_dz_b b_dn b_dn_b
 + idle idle_b p1 p1_b p2 p2_b
-+ ta0 ta1 ta2 ta3 ta0_b ta1_b ta2_b ta3_b tb0 tb1 tb2 tb3 tb0_b tb1_b tb2_b tb3_b avdd 0 mdac_core
++ ta0_hv ta1_hv ta2_hv ta3_hv ta0_hv_b ta1_hv_b ta2_hv_b ta3_hv_b
++ tb0_hv tb1_hv tb2_hv tb3_hv tb0_hv_b tb1_hv_b tb2_hv_b tb3_hv_b avdd 0 mdac_core
 
-* the two comparators' inputs
-ccomp_p outp 0 60f
-ccomp_n outn 0 60f
+* the operating point has nodes that hang on switch junctions alone; 1 Gohm
+* of leakage a node lets it converge
+.option rshunt=1e9
 
-* held trim codes
-vta0 ta0 0 {vdd*(trim_a - 2*floor(trim_a/2))}
-vta1 ta1 0 {vdd*(floor(trim_a/2) - 2*floor(trim_a/4))}
-vta2 ta2 0 {vdd*(floor(trim_a/4) - 2*floor(trim_a/8))}
-vta3 ta3 0 {vdd*floor(trim_a/8)}
-vta0b ta0_b 0 {vdd - vdd*(trim_a - 2*floor(trim_a/2))}
-vta1b ta1_b 0 {vdd - vdd*(floor(trim_a/2) - 2*floor(trim_a/4))}
-vta2b ta2_b 0 {vdd - vdd*(floor(trim_a/4) - 2*floor(trim_a/8))}
-vta3b ta3_b 0 {vdd - vdd*floor(trim_a/8)}
-vtb0 tb0 0 {vdd*(trim_b - 2*floor(trim_b/2))}
-vtb1 tb1 0 {vdd*(floor(trim_b/2) - 2*floor(trim_b/4))}
-vtb2 tb2 0 {vdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
-vtb3 tb3 0 {vdd*floor(trim_b/8)}
-vtb0b tb0_b 0 {vdd - vdd*(trim_b - 2*floor(trim_b/2))}
-vtb1b tb1_b 0 {vdd - vdd*(floor(trim_b/2) - 2*floor(trim_b/4))}
-vtb2b tb2_b 0 {vdd - vdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
-vtb3b tb3_b 0 {vdd - vdd*floor(trim_b/8)}
+* tolerances as in the whole-converter bench, about a third of the run time of
+* reltol=1e-4, which moved the gains by under 0.01 %
+.option reltol=1e-3 chgtol=1e-13 klu
 
-* input, +0.2 V then -0.2 V differential, through 1 kohm per side; it steps while bank A is not tracking
-vinp_src inp_s 0 pwl(0 1.75 633.334n 1.75 634.334n 1.55)
-rinp inp_s inp 1k
-vinn_src inn_s 0 pwl(0 1.55 633.334n 1.55 634.334n 1.75)
-rinn inn_s inn 1k
+* comparators at plus and minus vref/4
+xcomphi outp outn vthp vthn strobe qh_cmp qh_cmp_b dh avdd dvdd 0 comparator
+xcomplo outp outn vthn vthp strobe ql_cmp ql_cmp_b dl avdd dvdd 0 comparator
 
-* gate drives: two clock cycles in track and idle let the cmfb settle from the
-* operating point; then per level, bank A tracks, transfers into bank B, bank B amplifies with D = 0, bank A amplifies with D = 0;
-* top and sum open on the early phase, 1.5 ns before the bottom plates, so the bottom-plate charge misses the ota input
-va_in a_in 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 668.667n 0 669.167n {vdd} 749.501n {vdd} 750.001n 0)
-va_in_b a_in_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd})
-va_top a_top 0 pwl(0 {vdd} 414.667n {vdd} 415.167n 0 502.001n 0 502.501n {vdd} 581.334n {vdd} 581.834n 0
-+ 668.667n 0 669.167n {vdd} 748.001n {vdd} 748.501n 0 835.334n 0 835.834n {vdd} 914.667n {vdd} 915.167n 0)
-va_top_b a_top_b 0 pwl(0 0 414.667n 0 415.167n {vdd} 502.001n {vdd} 502.501n 0 581.334n 0 581.834n {vdd}
-+ 668.667n {vdd} 669.167n 0 748.001n 0 748.501n {vdd} 835.334n {vdd} 835.834n 0 914.667n 0 915.167n {vdd})
-va_cso a_cso 0 pwl(0 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0 502.001n 0 502.501n {vdd}
-+ 582.834n {vdd} 583.334n 0 752.001n 0 752.501n {vdd} 832.834n {vdd} 833.334n 0 835.334n 0 835.834n {vdd}
-+ 916.167n {vdd} 916.667n 0)
-va_cso_b a_cso_b 0 pwl(0 {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd} 502.001n {vdd} 502.501n 0
-+ 582.834n 0 583.334n {vdd} 752.001n {vdd} 752.501n 0 832.834n 0 833.334n {vdd} 835.334n {vdd} 835.834n 0
-+ 916.167n 0 916.667n {vdd})
-va_cfo a_cfo 0 pwl(0 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0 502.001n 0 502.501n {vdd}
-+ 582.834n {vdd} 583.334n 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0 752.001n 0 752.501n {vdd}
-+ 832.834n {vdd} 833.334n 0 835.334n 0 835.834n {vdd} 916.167n {vdd} 916.667n 0 918.667n 0 919.167n {vdd}
-+ 999.501n {vdd} 1000.001n 0)
-va_cfo_b a_cfo_b 0 pwl(0 {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd} 502.001n {vdd} 502.501n 0
-+ 582.834n 0 583.334n {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd} 752.001n {vdd} 752.501n 0
-+ 832.834n 0 833.334n {vdd} 835.334n {vdd} 835.834n 0 916.167n 0 916.667n {vdd} 918.667n {vdd} 919.167n 0
-+ 999.501n 0 1000.001n {vdd})
-va_sum a_sum 0 pwl(0 0 418.667n 0 419.167n {vdd} 498.001n {vdd} 498.501n 0 585.334n 0 585.834n {vdd}
-+ 664.667n {vdd} 665.167n 0 752.001n 0 752.501n {vdd} 831.334n {vdd} 831.834n 0 918.667n 0 919.167n {vdd}
-+ 998.001n {vdd} 998.501n 0)
-va_sum_b a_sum_b 0 pwl(0 {vdd} 418.667n {vdd} 419.167n 0 498.001n 0 498.501n {vdd} 585.334n {vdd} 585.834n 0
-+ 664.667n 0 665.167n {vdd} 752.001n {vdd} 752.501n 0 831.334n 0 831.834n {vdd} 918.667n {vdd} 919.167n 0
-+ 998.001n 0 998.501n {vdd})
-va_dp a_dp 0 pwl(0 0)
-va_dp_b a_dp_b 0 pwl(0 {vdd})
-va_dz a_dz 0 pwl(0 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0 918.667n 0 919.167n {vdd}
-+ 999.501n {vdd} 1000.001n 0)
-va_dz_b a_dz_b 0 pwl(0 {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd} 918.667n {vdd} 919.167n 0
-+ 999.501n 0 1000.001n {vdd})
-va_dn a_dn 0 pwl(0 0)
-va_dn_b a_dn_b 0 pwl(0 {vdd})
-vb_top b_top 0 pwl(0 {vdd} 414.667n {vdd} 415.167n 0 418.667n 0 419.167n {vdd} 498.001n {vdd} 498.501n 0
-+ 585.334n 0 585.834n {vdd} 664.667n {vdd} 665.167n 0 668.667n 0 669.167n {vdd} 748.001n {vdd} 748.501n 0
-+ 752.001n 0 752.501n {vdd} 831.334n {vdd} 831.834n 0 918.667n 0 919.167n {vdd} 998.001n {vdd} 998.501n 0)
-vb_top_b b_top_b 0 pwl(0 0 414.667n 0 415.167n {vdd} 418.667n {vdd} 419.167n 0 498.001n 0 498.501n {vdd}
-+ 585.334n {vdd} 585.834n 0 664.667n 0 665.167n {vdd} 668.667n {vdd} 669.167n 0 748.001n 0 748.501n {vdd}
-+ 752.001n {vdd} 752.501n 0 831.334n 0 831.834n {vdd} 918.667n {vdd} 919.167n 0 998.001n 0 998.501n {vdd})
-vb_cso b_cso 0 pwl(0 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0 585.334n 0 585.834n {vdd}
-+ 666.167n {vdd} 666.667n 0 752.001n 0 752.501n {vdd} 832.834n {vdd} 833.334n 0 918.667n 0 919.167n {vdd}
-+ 999.501n {vdd} 1000.001n 0)
-vb_cso_b b_cso_b 0 pwl(0 {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd} 585.334n {vdd} 585.834n 0
-+ 666.167n 0 666.667n {vdd} 752.001n {vdd} 752.501n 0 832.834n 0 833.334n {vdd} 918.667n {vdd} 919.167n 0
-+ 999.501n 0 1000.001n {vdd})
-vb_cfo b_cfo 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0
-+ 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0
-+ 668.667n 0 669.167n {vdd} 749.501n {vdd} 750.001n 0 752.001n 0 752.501n {vdd} 832.834n {vdd} 833.334n 0
-+ 835.334n 0 835.834n {vdd} 916.167n {vdd} 916.667n 0 918.667n 0 919.167n {vdd} 999.501n {vdd} 1000.001n 0)
-vb_cfo_b b_cfo_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd}
-+ 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd}
-+ 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd} 752.001n {vdd} 752.501n 0 832.834n 0 833.334n {vdd}
-+ 835.334n {vdd} 835.834n 0 916.167n 0 916.667n {vdd} 918.667n {vdd} 919.167n 0 999.501n 0 1000.001n {vdd})
-vb_sum b_sum 0 pwl(0 0 502.001n 0 502.501n {vdd} 581.334n {vdd} 581.834n 0 835.334n 0 835.834n {vdd}
-+ 914.667n {vdd} 915.167n 0)
-vb_sum_b b_sum_b 0 pwl(0 {vdd} 502.001n {vdd} 502.501n 0 581.334n 0 581.834n {vdd} 835.334n {vdd} 835.834n 0
-+ 914.667n 0 915.167n {vdd})
-vb_dp b_dp 0 pwl(0 0)
-vb_dp_b b_dp_b 0 pwl(0 {vdd})
-vb_dz b_dz 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0
-+ 668.667n 0 669.167n {vdd} 749.501n {vdd} 750.001n 0 835.334n 0 835.834n {vdd} 916.167n {vdd} 916.667n 0)
-vb_dz_b b_dz_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd}
-+ 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd} 835.334n {vdd} 835.834n 0 916.167n 0 916.667n {vdd})
-vb_dn b_dn 0 pwl(0 0)
-vb_dn_b b_dn_b 0 pwl(0 {vdd})
-vidle idle 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 668.667n 0 669.167n {vdd} 749.501n {vdd} 750.001n 0)
-vidle_b idle_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd})
-vp1 p1 0 pwl(0 {vdd} 82.833n {vdd} 83.333n 0 168.667n 0 169.167n {vdd} 249.500n {vdd} 250.000n 0 335.334n 0
-+ 335.834n {vdd} 416.167n {vdd} 416.667n 0 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0 668.667n 0
-+ 669.167n {vdd} 749.501n {vdd} 750.001n 0 835.334n 0 835.834n {vdd} 916.167n {vdd} 916.667n 0)
-vp1_b p1_b 0 pwl(0 0 82.833n 0 83.333n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0 250.000n {vdd}
-+ 335.334n {vdd} 335.834n 0 416.167n 0 416.667n {vdd} 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd}
-+ 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd} 835.334n {vdd} 835.834n 0 916.167n 0 916.667n {vdd})
-vp2 p2 0 pwl(0 0 85.333n 0 85.833n {vdd} 166.167n {vdd} 166.667n 0 252.000n 0 252.500n {vdd} 332.834n {vdd}
-+ 333.334n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0 585.334n 0 585.834n {vdd} 666.167n {vdd}
-+ 666.667n 0 752.001n 0 752.501n {vdd} 832.834n {vdd} 833.334n 0 918.667n 0 919.167n {vdd} 999.501n {vdd}
-+ 1000.001n 0)
-vp2_b p2_b 0 pwl(0 {vdd} 85.333n {vdd} 85.833n 0 166.167n 0 166.667n {vdd} 252.000n {vdd} 252.500n 0
-+ 332.834n 0 333.334n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd} 585.334n {vdd} 585.834n 0
-+ 666.167n 0 666.667n {vdd} 752.001n {vdd} 752.501n 0 832.834n 0 833.334n {vdd} 918.667n {vdd} 919.167n 0
-+ 999.501n 0 1000.001n {vdd})
-
-.save v(outp) v(outn)
+* wire estimates
+cw_outp outp 0 30f
+cw_outn outn 0 30f
+cw_strobe strobe 0 20f
+cw_vcm vcm 0 50f
+cw_vthp vthp 0 20f
+cw_vthn vthn 0 20f
+cw_qh qh 0 15f
+cw_ql ql 0 15f
+cw_qh_cmp qh_cmp 0 15f
+cw_ql_cmp ql_cmp 0 15f
+cw_dh dh 0 20f
+cw_dl dl 0 20f
 
 .control
+save outp outn a_top b_top avdd
+
 * the analysis runs here only; a .tran line would repeat it in batch mode
-tran 0.1n 1000n
+tran 1n 2275n
 let vd = v(outp) - v(outn)
 
-* each value is taken 2 ns before the phase ends, where the sampling bank's top plate opens
-meas tran transfer_hi find vd at=498.001n
-meas tran bank_b_hi find vd at=581.334n
-meas tran bank_a_hi find vd at=664.667n
-meas tran transfer_lo find vd at=831.334n
-meas tran bank_b_lo find vd at=914.667n
-meas tran bank_a_lo find vd at=998.001n
+* schedule as above
+let tclk = 166.667n
+let t0 = 10n + 6*tclk
+let t_end = 2275n
 
-let gain_b = (bank_b_hi - bank_b_lo)/(transfer_hi - transfer_lo)
-let gain_a = (bank_a_hi - bank_a_lo)/(bank_b_hi - bank_b_lo)
-let err_a_pct = abs(gain_a/2 - 1)*100
-let err_b_pct = abs(gain_b/2 - 1)*100
-echo gain_a = $&gain_a
-echo gain_b = $&gain_b
-echo err_a_pct = $&err_a_pct
-echo err_b_pct = $&err_b_pct
+* each residue is read 2 ns before the sampling bank's top plate opens, where
+* it has settled; the amplifying bank's summing switches open with that top
+* plate and kick the output by about a millivolt within the edge, so a read on
+* the edge itself moves with its timing. An edge found outside its window, or
+* none at all, spoils the run
+meas tran vdd_level find v(avdd) at=1n
+let vhalf = vdd_level/2
+let spoiled = 0
+
+* transfer 1, bank B, bank A
+let t_edge = t0 + 2*tclk
+let t_from = t_edge - 20n
+let t_x1 = 0
+meas tran t_x1 when v(b_top)=$&vhalf fall=1 td=$&t_from
+let spoiled = spoiled + (t_x1 lt t_edge) + (t_x1 gt t_edge + 15n)
+let t_read = t_x1 - 2n
+meas tran x1 find vd at=$&t_read
+let t_edge = t0 + 2.5*tclk
+let t_from = t_edge - 20n
+let t_b1 = 0
+meas tran t_b1 when v(a_top)=$&vhalf fall=1 td=$&t_from
+let spoiled = spoiled + (t_b1 lt t_edge) + (t_b1 gt t_edge + 15n)
+let t_read = t_b1 - 2n
+meas tran b1 find vd at=$&t_read
+let t_edge = t0 + 3*tclk
+let t_from = t_edge - 20n
+let t_a1 = 0
+meas tran t_a1 when v(b_top)=$&vhalf fall=1 td=$&t_from
+let spoiled = spoiled + (t_a1 lt t_edge) + (t_a1 gt t_edge + 15n)
+let t_read = t_a1 - 2n
+meas tran a1 find vd at=$&t_read
+
+* transfer 2, bank B, bank A
+let t_edge = t0 + 4*tclk
+let t_from = t_edge - 20n
+let t_x2 = 0
+meas tran t_x2 when v(b_top)=$&vhalf fall=1 td=$&t_from
+let spoiled = spoiled + (t_x2 lt t_edge) + (t_x2 gt t_edge + 15n)
+let t_read = t_x2 - 2n
+meas tran x2 find vd at=$&t_read
+let t_edge = t0 + 4.5*tclk
+let t_from = t_edge - 20n
+let t_b2 = 0
+meas tran t_b2 when v(a_top)=$&vhalf fall=1 td=$&t_from
+let spoiled = spoiled + (t_b2 lt t_edge) + (t_b2 gt t_edge + 15n)
+let t_read = t_b2 - 2n
+meas tran b2 find vd at=$&t_read
+let t_edge = t0 + 5*tclk
+let t_from = t_edge - 20n
+let t_a2 = 0
+meas tran t_a2 when v(b_top)=$&vhalf fall=1 td=$&t_from
+let spoiled = spoiled + (t_a2 lt t_edge) + (t_a2 gt t_edge + 15n)
+let t_read = t_a2 - 2n
+meas tran a2 find vd at=$&t_read
+
+* transfer 3, bank B, bank A, bank B
+let t_edge = t0 + 6.5*tclk
+let t_from = t_edge - 20n
+let t_b3 = 0
+meas tran t_b3 when v(a_top)=$&vhalf fall=1 td=$&t_from
+let spoiled = spoiled + (t_b3 lt t_edge) + (t_b3 gt t_edge + 15n)
+let t_read = t_b3 - 2n
+meas tran b3 find vd at=$&t_read
+let t_edge = t0 + 7*tclk
+let t_from = t_edge - 20n
+let t_a3 = 0
+meas tran t_a3 when v(b_top)=$&vhalf fall=1 td=$&t_from
+let spoiled = spoiled + (t_a3 lt t_edge) + (t_a3 gt t_edge + 15n)
+let t_read = t_a3 - 2n
+meas tran a3 find vd at=$&t_read
+let t_edge = t0 + 7.5*tclk
+let t_from = t_edge - 20n
+let t_b4 = 0
+meas tran t_b4 when v(a_top)=$&vhalf fall=1 td=$&t_from
+let spoiled = spoiled + (t_b4 lt t_edge) + (t_b4 gt t_edge + 15n)
+let t_read = t_b4 - 2n
+meas tran b4 find vd at=$&t_read
+
+* gain of each end point against the centre, D = +1 throughout
+* bank B: centre x1 -> b1, ends x2 -> b2 and a3 -> b4
+* bank A: centre b3 -> a3, ends b2 -> a2 and b1 -> a1
+let span_b_hi = x2 - x1
+let span_b_lo = x1 - a3
+let span_a_hi = b2 - b3
+let span_a_lo = b3 - b1
+let spoiled = spoiled + (abs(span_b_hi) lt 0.25) + (abs(span_b_lo) lt 0.25) + (abs(span_a_hi) lt 0.25) + (abs(span_a_lo) lt 0.25)
+if spoiled gt 0
+  echo mdac_gain: a residue or its top-plate edge is missing, so no gain is printed
+  quit 1
+end
+let gain_b_hi = (b2 - b1)/span_b_hi
+let gain_b_lo = (b1 - b4)/span_b_lo
+let gain_a_hi = (a2 - a3)/span_a_hi
+let gain_a_lo = (a3 - a1)/span_a_lo
+let err_a_hi = abs(gain_a_hi/2 - 1)*100
+let err_a_lo = abs(gain_a_lo/2 - 1)*100
+let err_b_hi = abs(gain_b_hi/2 - 1)*100
+let err_b_lo = abs(gain_b_lo/2 - 1)*100
+let err_a_pct = (err_a_hi gt err_a_lo)*err_a_hi + (err_a_hi le err_a_lo)*err_a_lo
+let err_b_pct = (err_b_hi gt err_b_lo)*err_b_hi + (err_b_hi le err_b_lo)*err_b_lo
+let points_per_us = length(time)/(t_end*1e6)
+print gain_a_hi gain_a_lo gain_b_hi gain_b_lo err_a_pct err_b_pct points_per_us
 .endc
 .end

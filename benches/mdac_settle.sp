@@ -1,138 +1,157 @@
-mdac_settle: full-scale residue step of bank A from -1 V held by bank B to +1 V
-
+mdac_settle: full-scale residue step of bank A, from -1 V to +1 V
 .include $ROOT/spice/mdac_core.sp
 .include $ROOT/spice/trim_held.sp
 
-* supplies and references, fed through 10 ohm
-vdd avdd 0 {vdd}
-vcm_src vcm_s 0 1.65
-rcm vcm_s vcm 10
-vrefp_src vrefp_s 0 2.15
-rrefp vrefp_s vrefp 10
-vrefn_src vrefn_s 0 1.15
-rrefn vrefn_s vrefn 10
+* clock schedule: bank A tracks from the operating point for six cycles, as
+* long as the output common mode and vcm take to recover from it, and the
+* sequence starts at t0; a mode edge follows the CLK edge by 1 ns, as out of the logic
+.param tclk=166.667n t0={10n+6*tclk}
+.param r1={t0+tclk+1n} r2={t0+2*tclk+1n} f1={t0+1.5*tclk+1n}
+.param t_flip={t0+3*tclk+1n} t_end={t0+3*tclk+300n}
 
-* stands in for the constant-gm bias, about 0.62x typical at slow cold, 0.85x at fast cold, 1.35x at slow hot
-bbias avdd ibias i=10u*(temper < 0 ? (v(avdd) < 3.3 ? 0.62 : 0.85) : (temper > 100 ? 1.35 : 1))
+* supplies and reference, 10 ohm source
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrefp_src refp_src 0 2.15
+vrefn_src refn_src 0 1.15
+rrefp refp_src vrefp 10
+rrefn refn_src vrefn 10
 
-xcore inp inn vrefp vrefn vcm ibias outp outn
+* input of 0.5 V through 1 kohm a side
+vinp_src inp_src 0 1.9
+vinn_src inn_src 0 1.4
+rinp inp_src vinp 1k
+rinn inn_src vinn 1k
+
+* clock with 1 ns edges, held low from the start of bank A's amplify phase
+vclk_src clk_src 0 pulse(0 {dvdd} 10n 1n 1n {tclk/2 - 1n} {tclk} 9)
+rclk clk_src clk 50
+
+* held trim codes
+vta0 ta0 0 {dvdd*(floor(trim_a/1) - 2*floor(trim_a/2))}
+vta1 ta1 0 {dvdd*(floor(trim_a/2) - 2*floor(trim_a/4))}
+vta2 ta2 0 {dvdd*(floor(trim_a/4) - 2*floor(trim_a/8))}
+vta3 ta3 0 {dvdd*(floor(trim_a/8) - 2*floor(trim_a/16))}
+vtb0 tb0 0 {dvdd*(floor(trim_b/1) - 2*floor(trim_b/2))}
+vtb1 tb1 0 {dvdd*(floor(trim_b/2) - 2*floor(trim_b/4))}
+vtb2 tb2 0 {dvdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
+vtb3 tb3 0 {dvdd*(floor(trim_b/8) - 2*floor(trim_b/16))}
+
+* modes: track, transfer into bank B, bank B amplifies, bank A amplifies
+vtrack1_n track1_n 0 pwl(0 0 {f1} 0 {f1+1n} {dvdd})
+vconv1 conv1 0 pwl(0 0 {f1} 0 {f1+1n} {dvdd})
+vtrack2_n track2_n 0 pwl(0 0 {r1} 0 {r1+1n} {dvdd})
+vxfer2 xfer2 0 pwl(0 0 {r1} 0 {r1+1n} {dvdd} {r2} {dvdd} {r2+1n} 0)
+vconv2 conv2 0 pwl(0 0 {r2} 0 {r2+1n} {dvdd})
+
+* decisions forced, because the step needs a decision that the comparators
+* would not take: D = +1 takes the sampled 0.5 V to 0 in bank B and to -1 V
+* in bank A, then D = -1 midway through bank A's long phase steps the output
+* to +1 V; the comparators below are strobed as load only
+vdh_force dh_force 0 pwl(0 {dvdd} {t_flip} {dvdd} {t_flip+1n} 0)
+vdl_force dl_force 0 pwl(0 {dvdd} {t_flip} {dvdd} {t_flip+1n} 0)
+
+* second channel's bias input
+xmload2 ibias2 ibias2 0 0 sg13_hv_nmos w=4u l=2u
+
+* bias and reference
+xbias ibias ibias2 avdd 0 bias
+xladder vrefp vrefn vcm vthp vthn 0 ref_ladder
+
+* clock path
+xlsclk clk clk_hv clk_hv_b avdd dvdd 0 level_shifter
+xclkgen clk_hv p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b strobe avdd 0 clock_gen
+
+* mode signals; the track modes arrive active low
+xlst1 track1_n track1_n_hv track1_hv avdd dvdd 0 level_shifter
+xlst2 track2_n track2_n_hv track2_hv avdd dvdd 0 level_shifter
+xlsx2 xfer2 xfer2_hv xfer2_hv_b avdd dvdd 0 level_shifter
+xlsc1 conv1 conv1_hv conv1_hv_b avdd dvdd 0 level_shifter
+xlsc2 conv2 conv2_hv conv2_hv_b avdd dvdd 0 level_shifter
+xlsdh dh_force qh qh_force_b avdd dvdd 0 level_shifter
+xlsdl dl_force ql ql_force_b avdd dvdd 0 level_shifter
+
+* trim codes
+xlsa0 ta0 ta0_hv ta0_hv_b avdd dvdd 0 level_shifter
+xlsa1 ta1 ta1_hv ta1_hv_b avdd dvdd 0 level_shifter
+xlsa2 ta2 ta2_hv ta2_hv_b avdd dvdd 0 level_shifter
+xlsa3 ta3 ta3_hv ta3_hv_b avdd dvdd 0 level_shifter
+xlsb0 tb0 tb0_hv tb0_hv_b avdd dvdd 0 level_shifter
+xlsb1 tb1 tb1_hv tb1_hv_b avdd dvdd 0 level_shifter
+xlsb2 tb2 tb2_hv tb2_hv_b avdd dvdd 0 level_shifter
+xlsb3 tb3 tb3_hv tb3_hv_b avdd dvdd 0 level_shifter
+
+* switch drives
+xswitch p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
++ track1_hv track2_hv xfer2_hv conv1_hv conv2_hv qh ql
++ a_in a_in_b a_top a_top_b a_cso a_cso_b a_cfo a_cfo_b a_sum a_sum_b a_dp a_dp_b a_dz a_dz_b a_dn a_dn_b
++ b_top b_top_b b_cso b_cso_b b_cfo b_cfo_b b_sum b_sum_b b_dp b_dp_b b_dz b_dz_b b_dn b_dn_b
++ idle idle_b avdd 0 switch_ctrl
+
+* mdac
+xcore vinp vinn vrefp vrefn vcm ibias outp outn
 + a_in a_in_b a_top a_top_b a_cso a_cso_b a_cfo a_cfo_b a_sum a_sum_b a_dp a_dp_b a_dz a_dz_b a_dn a_dn_b
 + b_top b_top_b b_cso b_cso_b b_cfo b_cfo_b b_sum b_sum_b b_dp b_dp_b b_dz b_dz_b b_dn b_dn_b
 + idle idle_b p1 p1_b p2 p2_b
-+ ta0 ta1 ta2 ta3 ta0_b ta1_b ta2_b ta3_b tb0 tb1 tb2 tb3 tb0_b tb1_b tb2_b tb3_b avdd 0 mdac_core
++ ta0_hv ta1_hv ta2_hv ta3_hv ta0_hv_b ta1_hv_b ta2_hv_b ta3_hv_b
++ tb0_hv tb1_hv tb2_hv tb3_hv tb0_hv_b tb1_hv_b tb2_hv_b tb3_hv_b avdd 0 mdac_core
 
-* the two comparators' inputs
-ccomp_p outp 0 60f
-ccomp_n outn 0 60f
+* the operating point has nodes that hang on switch junctions alone; 1 Gohm
+* of leakage a node lets it converge
+.option rshunt=1e9
 
-* held trim codes
-vta0 ta0 0 {vdd*(trim_a - 2*floor(trim_a/2))}
-vta1 ta1 0 {vdd*(floor(trim_a/2) - 2*floor(trim_a/4))}
-vta2 ta2 0 {vdd*(floor(trim_a/4) - 2*floor(trim_a/8))}
-vta3 ta3 0 {vdd*floor(trim_a/8)}
-vta0b ta0_b 0 {vdd - vdd*(trim_a - 2*floor(trim_a/2))}
-vta1b ta1_b 0 {vdd - vdd*(floor(trim_a/2) - 2*floor(trim_a/4))}
-vta2b ta2_b 0 {vdd - vdd*(floor(trim_a/4) - 2*floor(trim_a/8))}
-vta3b ta3_b 0 {vdd - vdd*floor(trim_a/8)}
-vtb0 tb0 0 {vdd*(trim_b - 2*floor(trim_b/2))}
-vtb1 tb1 0 {vdd*(floor(trim_b/2) - 2*floor(trim_b/4))}
-vtb2 tb2 0 {vdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
-vtb3 tb3 0 {vdd*floor(trim_b/8)}
-vtb0b tb0_b 0 {vdd - vdd*(trim_b - 2*floor(trim_b/2))}
-vtb1b tb1_b 0 {vdd - vdd*(floor(trim_b/2) - 2*floor(trim_b/4))}
-vtb2b tb2_b 0 {vdd - vdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
-vtb3b tb3_b 0 {vdd - vdd*floor(trim_b/8)}
+* tolerances as in the whole-converter bench, about a third of the run time of
+* reltol=1e-4, which moved the gains by under 0.01 %
+.option reltol=1e-3 chgtol=1e-13 klu
 
-* input, -1 V then +1 V differential, through 1 kohm per side; it steps while bank A is not tracking
-vinp_src inp_s 0 pwl(0 1.15 623.334n 1.15 624.334n 2.15)
-rinp inp_s inp 1k
-vinn_src inn_s 0 pwl(0 2.15 623.334n 2.15 624.334n 1.15)
-rinn inn_s inn 1k
+* comparators at plus and minus vref/4
+xcomphi outp outn vthp vthn strobe qh_cmp qh_cmp_b dh avdd dvdd 0 comparator
+xcomplo outp outn vthn vthp strobe ql_cmp ql_cmp_b dl avdd dvdd 0 comparator
 
-* gate drives: two clock cycles in track and idle let the cmfb settle from the
-* operating point; then three track phases, transfer into bank B, bank B holds -1 V while bank A tracks +1 V,
-* then bank A amplifies with D = +1 for 500 ns; top and sum open on the early phase as in mdac_gain
-va_in a_in 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0
-+ 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0 668.667n 0 669.167n {vdd} 749.501n {vdd} 750.001n 0)
-va_in_b a_in_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd}
-+ 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd} 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd})
-va_top a_top 0 pwl(0 {vdd} 414.667n {vdd} 415.167n 0 418.667n 0 419.167n {vdd} 498.001n {vdd} 498.501n 0
-+ 502.001n 0 502.501n {vdd} 581.334n {vdd} 581.834n 0 668.667n 0 669.167n {vdd} 748.001n {vdd} 748.501n 0)
-va_top_b a_top_b 0 pwl(0 0 414.667n 0 415.167n {vdd} 418.667n {vdd} 419.167n 0 498.001n 0 498.501n {vdd}
-+ 502.001n {vdd} 502.501n 0 581.334n 0 581.834n {vdd} 668.667n {vdd} 669.167n 0 748.001n 0 748.501n {vdd})
-va_cso a_cso 0 pwl(0 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0)
-va_cso_b a_cso_b 0 pwl(0 {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd})
-va_cfo a_cfo 0 pwl(0 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0 752.001n 0 752.501n {vdd}
-+ 1249.501n {vdd} 1250.001n 0)
-va_cfo_b a_cfo_b 0 pwl(0 {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd} 752.001n {vdd} 752.501n 0
-+ 1249.501n 0 1250.001n {vdd})
-va_sum a_sum 0 pwl(0 0 585.334n 0 585.834n {vdd} 664.667n {vdd} 665.167n 0 752.001n 0 752.501n {vdd}
-+ 1248.001n {vdd} 1248.501n 0)
-va_sum_b a_sum_b 0 pwl(0 {vdd} 585.334n {vdd} 585.834n 0 664.667n 0 665.167n {vdd} 752.001n {vdd} 752.501n 0
-+ 1248.001n 0 1248.501n {vdd})
-va_dp a_dp 0 pwl(0 0 752.001n 0 752.501n {vdd} 1249.501n {vdd} 1250.001n 0)
-va_dp_b a_dp_b 0 pwl(0 {vdd} 752.001n {vdd} 752.501n 0 1249.501n 0 1250.001n {vdd})
-va_dz a_dz 0 pwl(0 0)
-va_dz_b a_dz_b 0 pwl(0 {vdd})
-va_dn a_dn 0 pwl(0 0)
-va_dn_b a_dn_b 0 pwl(0 {vdd})
-vb_top b_top 0 pwl(0 {vdd} 414.667n {vdd} 415.167n 0 418.667n 0 419.167n {vdd} 498.001n {vdd} 498.501n 0
-+ 502.001n 0 502.501n {vdd} 581.334n {vdd} 581.834n 0 585.334n 0 585.834n {vdd} 664.667n {vdd} 665.167n 0
-+ 752.001n 0 752.501n {vdd} 1248.001n {vdd} 1248.501n 0)
-vb_top_b b_top_b 0 pwl(0 0 414.667n 0 415.167n {vdd} 418.667n {vdd} 419.167n 0 498.001n 0 498.501n {vdd}
-+ 502.001n {vdd} 502.501n 0 581.334n 0 581.834n {vdd} 585.334n {vdd} 585.834n 0 664.667n 0 665.167n {vdd}
-+ 752.001n {vdd} 752.501n 0 1248.001n 0 1248.501n {vdd})
-vb_cso b_cso 0 pwl(0 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0 668.667n 0 669.167n {vdd}
-+ 749.501n {vdd} 750.001n 0 752.001n 0 752.501n {vdd} 1249.501n {vdd} 1250.001n 0)
-vb_cso_b b_cso_b 0 pwl(0 {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd} 668.667n {vdd} 669.167n 0
-+ 749.501n 0 750.001n {vdd} 752.001n {vdd} 752.501n 0 1249.501n 0 1250.001n {vdd})
-vb_cfo b_cfo 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0
-+ 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0 585.334n 0 585.834n {vdd} 666.167n {vdd} 666.667n 0
-+ 668.667n 0 669.167n {vdd} 749.501n {vdd} 750.001n 0 752.001n 0 752.501n {vdd} 1249.501n {vdd} 1250.001n 0)
-vb_cfo_b b_cfo_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd}
-+ 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd} 585.334n {vdd} 585.834n 0 666.167n 0 666.667n {vdd}
-+ 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd} 752.001n {vdd} 752.501n 0 1249.501n 0 1250.001n {vdd})
-vb_sum b_sum 0 pwl(0 0 668.667n 0 669.167n {vdd} 748.001n {vdd} 748.501n 0)
-vb_sum_b b_sum_b 0 pwl(0 {vdd} 668.667n {vdd} 669.167n 0 748.001n 0 748.501n {vdd})
-vb_dp b_dp 0 pwl(0 0)
-vb_dp_b b_dp_b 0 pwl(0 {vdd})
-vb_dz b_dz 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0
-+ 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0)
-vb_dz_b b_dz_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd}
-+ 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd})
-vb_dn b_dn 0 pwl(0 0)
-vb_dn_b b_dn_b 0 pwl(0 {vdd})
-vidle idle 0 pwl(0 {vdd} 416.167n {vdd} 416.667n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0
-+ 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0)
-vidle_b idle_b 0 pwl(0 0 416.167n 0 416.667n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd}
-+ 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd})
-vp1 p1 0 pwl(0 {vdd} 82.833n {vdd} 83.333n 0 168.667n 0 169.167n {vdd} 249.500n {vdd} 250.000n 0 335.334n 0
-+ 335.834n {vdd} 416.167n {vdd} 416.667n 0 502.001n 0 502.501n {vdd} 582.834n {vdd} 583.334n 0 668.667n 0
-+ 669.167n {vdd} 749.501n {vdd} 750.001n 0)
-vp1_b p1_b 0 pwl(0 0 82.833n 0 83.333n {vdd} 168.667n {vdd} 169.167n 0 249.500n 0 250.000n {vdd}
-+ 335.334n {vdd} 335.834n 0 416.167n 0 416.667n {vdd} 502.001n {vdd} 502.501n 0 582.834n 0 583.334n {vdd}
-+ 668.667n {vdd} 669.167n 0 749.501n 0 750.001n {vdd})
-vp2 p2 0 pwl(0 0 85.333n 0 85.833n {vdd} 166.167n {vdd} 166.667n 0 252.000n 0 252.500n {vdd} 332.834n {vdd}
-+ 333.334n 0 418.667n 0 419.167n {vdd} 499.501n {vdd} 500.001n 0 585.334n 0 585.834n {vdd} 666.167n {vdd}
-+ 666.667n 0 752.001n 0 752.501n {vdd} 1249.501n {vdd} 1250.001n 0)
-vp2_b p2_b 0 pwl(0 {vdd} 85.333n {vdd} 85.833n 0 166.167n 0 166.667n {vdd} 252.000n {vdd} 252.500n 0
-+ 332.834n 0 333.334n {vdd} 418.667n {vdd} 419.167n 0 499.501n 0 500.001n {vdd} 585.334n {vdd} 585.834n 0
-+ 666.167n 0 666.667n {vdd} 752.001n {vdd} 752.501n 0 1249.501n 0 1250.001n {vdd})
-
-.save v(outp) v(outn)
+* wire estimates
+cw_outp outp 0 30f
+cw_outn outn 0 30f
+cw_strobe strobe 0 20f
+cw_vcm vcm 0 50f
+cw_vthp vthp 0 20f
+cw_vthn vthn 0 20f
+cw_qh qh 0 15f
+cw_ql ql 0 15f
+cw_qh_cmp qh_cmp 0 15f
+cw_ql_cmp ql_cmp 0 15f
+cw_dh dh 0 20f
+cw_dl dl 0 20f
 
 .control
+save outp outn a_dn avdd
+
 * the analysis runs here only; a .tran line would repeat it in batch mode
-tran 0.1n 1250n
+tran 1n 1811n
 let vd = v(outp) - v(outn)
 
-* the step starts with the drive edge at 418.667 ns
-meas tran held find vd at=748.001n
-meas tran early find vd at=822.001n
-meas tran final find vd at=1248.001n
+* schedule as above: the decisions flip at t_flip, the phase ends at t_end
+let t_flip = 1511n
+let t_end = 1810n
+let t_stop = 1811n
+
+* the step starts where bank A's vrefn switch closes; 70 ns later the output
+* is compared with its value at the end of the long phase
+meas tran vdd_level find v(avdd) at=1n
+let vhalf = vdd_level/2
+let t_step = 0
+meas tran t_step when v(a_dn)=$&vhalf rise=1 td=$&t_flip
+let spoiled = (t_step lt t_flip) + (t_step gt t_flip + 10n)
+let t_early = t_step + 70n
+if spoiled gt 0
+  echo mdac_settle: bank A's vrefn switch did not close after the decisions flipped, so no error is printed
+  quit 1
+end
+meas tran held find vd at=$&t_flip
+meas tran early find vd at=$&t_early
+meas tran final find vd at=$&t_end
 let err_mv = abs(early - final)*1000
 let step_v = final - held
-echo err_mv = $&err_mv
-echo step_v = $&step_v
+let points_per_us = length(time)/(t_stop*1e6)
+print err_mv step_v points_per_us
 .endc
 .end

@@ -9,6 +9,7 @@ from pathlib import Path
 
 CODES = range(16)
 WORKERS = 4
+STEP_PCT = 0.0808
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 HELD = re.compile(r"^\s*\.param\s+trim_a\s*=\s*(\d+)\s+trim_b\s*=\s*(\d+)\s*$", re.MULTILINE)
 
@@ -52,12 +53,40 @@ def code_error(best, held):
     return max(abs(b - h) for b, h in zip(best, held))
 
 
-def deck(template, code, header, netlist, root):
+def deck(template, code, header, netlist, root, code_b=None):
+    code_b = code if code_b is None else code_b
     body = template.split("\n", 1)[1]
-    body = body.replace(".include $ROOT/spice/trim_held.sp", f".param trim_a={code} trim_b={code}")
+    body = body.replace(".include $ROOT/spice/trim_held.sp", f".param trim_a={code} trim_b={code_b}")
     body = body.replace("$ROOT", str(root))
     body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
-    return f"trim_search code {code}\n.include {header}\n.include {netlist}\n{body}"
+    return f"trim_search codes {code} {code_b}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def end_point_error(figures, bank):
+    """Signed error in % of the mean of a bank's two end-point gains from two."""
+    gains = figures[f"gain_{bank}_hi"], figures[f"gain_{bank}_lo"]
+    if not all(math.isfinite(gain) and 1 < gain < 3 for gain in gains):
+        raise ValueError(f"bank {bank} end-point gains {gains} are not near two")
+    return ((gains[0] + gains[1]) / 4 - 1) * 100
+
+
+def next_code(code, error, step=STEP_PCT):
+    """Code that the nominal trim step predicts from one run; the nearest neighbour when that is the same code."""
+    predicted = min(max(code + round(error / step), CODES[0]), CODES[-1])
+    if predicted == code:
+        predicted = code + 1 if code < CODES[-1] else code - 1
+    return predicted
+
+
+def interpolated_code(first, second):
+    """Best code and trim step in % from two (code, signed error) runs of one bank."""
+    (code_1, error_1), (code_2, error_2) = first, second
+    if code_1 == code_2:
+        raise ValueError(f"two runs at the same code {code_1}")
+    step = (error_1 - error_2) / (code_2 - code_1)
+    if not STEP_PCT / 2 < step < STEP_PCT * 2:
+        raise ValueError(f"trim step of {step:.4f} % a code, far from the nominal {STEP_PCT} %")
+    return round(code_1 + error_1 / step), step
 
 
 def simulate(folder, text):
@@ -66,6 +95,22 @@ def simulate(folder, text):
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, check=False)
     (folder / "run.log").write_text(run.stdout + run.stderr)
     return run.returncode, run.stdout
+
+
+def mismatch_sample(template, held, header, netlist, root, work):
+    """Best code of each bank of one mismatch sample, from the held codes and one predicted pair."""
+    runs = []
+    codes = held
+    for index in range(2):
+        folder = work / f"codes{index}"
+        status, log = simulate(folder, deck(template, codes[0], header, netlist, root, codes[1]))
+        figures = read_figures(log)
+        if status != 0:
+            raise ValueError(f"simulation at codes {codes} failed, see {folder / 'run.log'}")
+        errors = tuple(end_point_error(figures, bank) for bank in "ab")
+        runs.append((codes, errors))
+        codes = tuple(next_code(code, error) for code, error in zip(codes, errors))
+    return [interpolated_code((runs[0][0][k], runs[0][1][k]), (runs[1][0][k], runs[1][1][k])) for k in range(2)]
 
 
 def main():
@@ -80,6 +125,19 @@ def main():
 
     template = (root / "benches" / "mdac_gain.sp").read_text()
     held = held_codes((root / "spice" / "trim_held.sp").read_text())
+
+    # one mismatch sample: two runs instead of sixteen
+    if sys.argv[1:] == ["--mismatch"]:
+        try:
+            best = mismatch_sample(template, held, header, netlist, root, work)
+        except ValueError as error:
+            print(f"trim_search: {error}", file=sys.stderr)
+            return 1
+        for name, (code, step) in zip("ab", best):
+            print(f"best_code_{name} = {code}")
+            print(f"step_{name}_pct = {step:.5f}")
+        print(f"codes_outside = {sum(code not in CODES[1:-1] for code, _ in best)}")
+        return 0
 
     jobs = {code: (work / f"code{code:02d}", deck(template, code, header, netlist, root)) for code in CODES}
     with ThreadPoolExecutor(WORKERS) as pool:
