@@ -99,14 +99,6 @@ xcore vinp vinn vrefp vrefn vcm ibias outp outn
 + ta0_hv ta1_hv ta2_hv ta3_hv ta0_hv_b ta1_hv_b ta2_hv_b ta3_hv_b
 + tb0_hv tb1_hv tb2_hv tb3_hv tb0_hv_b tb1_hv_b tb2_hv_b tb3_hv_b avdd 0 mdac_core
 
-* the operating point has nodes that hang on switch junctions alone; 1 Gohm
-* of leakage a node lets it converge
-.option rshunt=1e9
-
-* tolerances as in the whole-converter bench, about a third of the run time of
-* reltol=1e-4, which moved the gains by under 0.01 %
-.option reltol=1e-3 chgtol=1e-13 klu
-
 * comparators at plus and minus vref/4
 xcomphi outp outn vthp vthn strobe qh_cmp qh_cmp_b dh avdd dvdd 0 comparator
 xcomplo outp outn vthn vthp strobe ql_cmp ql_cmp_b dl avdd dvdd 0 comparator
@@ -124,6 +116,14 @@ cw_qh_cmp qh_cmp 0 15f
 cw_ql_cmp ql_cmp 0 15f
 cw_dh dh 0 20f
 cw_dl dl 0 20f
+
+* the operating point has nodes that hang on switch junctions alone; 1 Gohm
+* of leakage a node lets it converge
+.option rshunt=1e9
+
+* tolerances as in the whole-converter bench, a third of the run time of
+* reltol=1e-4; the maximum step of 1 ns is the one that finished its runs
+.option reltol=1e-3 chgtol=1e-13 klu
 
 .control
 save outp outn a_top b_top avdd

@@ -44,10 +44,12 @@ vtrack2_n track2_n 0 pwl(0 0 {r1} 0 {r1+1n} {dvdd})
 vxfer2 xfer2 0 pwl(0 0 {r1} 0 {r1+1n} {dvdd} {r2} {dvdd} {r2+1n} 0)
 vconv2 conv2 0 pwl(0 0 {r2} 0 {r2+1n} {dvdd})
 
-* decisions forced, because the step needs a decision that the comparators
+* decisions forced, because the step needs decisions that the comparators
 * would not take: D = +1 takes the sampled 0.5 V to 0 in bank B and to -1 V
 * in bank A, then D = -1 midway through bank A's long phase steps the output
-* to +1 V; the comparators below are strobed as load only
+* by 2 V to +1 V. switch_ctrl idles the outputs whenever bank A tracks, so a
+* phase start can step the output by 1 V at most; the flip applies the full
+* step in bank A's amplify loop. The comparators below are strobed as load only
 vdh_force dh_force 0 pwl(0 {dvdd} {t_flip} {dvdd} {t_flip+1n} 0)
 vdl_force dl_force 0 pwl(0 {dvdd} {t_flip} {dvdd} {t_flip+1n} 0)
 
@@ -96,14 +98,6 @@ xcore vinp vinn vrefp vrefn vcm ibias outp outn
 + ta0_hv ta1_hv ta2_hv ta3_hv ta0_hv_b ta1_hv_b ta2_hv_b ta3_hv_b
 + tb0_hv tb1_hv tb2_hv tb3_hv tb0_hv_b tb1_hv_b tb2_hv_b tb3_hv_b avdd 0 mdac_core
 
-* the operating point has nodes that hang on switch junctions alone; 1 Gohm
-* of leakage a node lets it converge
-.option rshunt=1e9
-
-* tolerances as in the whole-converter bench, about a third of the run time of
-* reltol=1e-4, which moved the gains by under 0.01 %
-.option reltol=1e-3 chgtol=1e-13 klu
-
 * comparators at plus and minus vref/4
 xcomphi outp outn vthp vthn strobe qh_cmp qh_cmp_b dh avdd dvdd 0 comparator
 xcomplo outp outn vthn vthp strobe ql_cmp ql_cmp_b dl avdd dvdd 0 comparator
@@ -121,6 +115,14 @@ cw_qh_cmp qh_cmp 0 15f
 cw_ql_cmp ql_cmp 0 15f
 cw_dh dh 0 20f
 cw_dl dl 0 20f
+
+* the operating point has nodes that hang on switch junctions alone; 1 Gohm
+* of leakage a node lets it converge
+.option rshunt=1e9
+
+* tolerances as in the whole-converter bench, a third of the run time of
+* reltol=1e-4; the maximum step of 1 ns is the one that finished its runs
+.option reltol=1e-3 chgtol=1e-13 klu
 
 .control
 save outp outn a_dn avdd

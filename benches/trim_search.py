@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CODES = range(16)
-WORKERS = 4
+WORKERS = int(os.environ.get("TRIM_SEARCH_WORKERS", "4"))
 STEP_PCT = 0.0808
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 HELD = re.compile(r"^\s*\.param\s+trim_a\s*=\s*(\d+)\s+trim_b\s*=\s*(\d+)\s*$", re.MULTILINE)

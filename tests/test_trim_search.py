@@ -82,3 +82,39 @@ def test_fails_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert trim_search.main() != 0
+
+
+def test_end_point_error_is_the_signed_mean():
+    figures = {"gain_a_hi": 2.002, "gain_a_lo": 2.004, "gain_b_hi": 1.998, "gain_b_lo": 1.996}
+    assert trim_search.end_point_error(figures, "a") == pytest.approx(0.15)
+    assert trim_search.end_point_error(figures, "b") == pytest.approx(-0.15)
+    with pytest.raises(KeyError):
+        trim_search.end_point_error({"gain_a_hi": 2.0}, "a")
+    with pytest.raises(ValueError):
+        trim_search.end_point_error({"gain_a_hi": 2.0, "gain_a_lo": math.nan}, "a")
+
+
+def test_next_code_follows_the_nominal_step():
+    assert trim_search.next_code(8, 3 * 0.0808) == 11
+    assert trim_search.next_code(8, -2 * 0.0808) == 6
+    assert trim_search.next_code(8, 0.01) == 9
+    assert trim_search.next_code(15, 0.01) == 14
+    assert trim_search.next_code(8, 20.0) == 15
+
+
+def test_interpolated_code_in_both_orders():
+    errors = sweep(5.3)
+    assert trim_search.interpolated_code((8, errors[8]), (6, errors[6])) == (5, pytest.approx(0.0808))
+    assert trim_search.interpolated_code((6, errors[6]), (8, errors[8])) == (5, pytest.approx(0.0808))
+    errors = sweep(10.6)
+    assert trim_search.interpolated_code((8, errors[8]), (11, errors[11]))[0] == 11
+
+
+def test_interpolated_code_fails_on_a_bad_pair():
+    with pytest.raises(ValueError):
+        trim_search.interpolated_code((8, 0.1), (8, 0.02))
+    # a step of the wrong sign or size means the two runs do not belong together
+    with pytest.raises(ValueError):
+        trim_search.interpolated_code((8, 0.1), (9, 0.3))
+    with pytest.raises(ValueError):
+        trim_search.interpolated_code((8, 0.1), (9, 0.09))
