@@ -4,8 +4,11 @@ mdac_gain: residue gain of both banks at the held trim codes, residues out to pl
 
 * clock schedule: bank A tracks from the operating point for six cycles, as
 * long as the output common mode and vcm take to recover from it, and the
-* sequences start at t0; a mode edge follows the CLK edge by 1 ns, as out of the logic
-.param tclk=166.667n t0={10n+6*tclk}
+* sequences start at t0; a mode edge follows the CLK edge by 1 ns, as out of
+* the logic. Every source corner lies on a 0.5 ns grid, so the clock period is
+* 167 ns, because a run at ff_cold stopped with a collapsed time step at the
+* first CLK fall of a 166.667 ns clock
+.param tclk=167n t0={10n+6*tclk}
 .param r1={t0+tclk+1n} r2={t0+2*tclk+1n} r3={t0+3*tclk+1n} r4={t0+4*tclk+1n} r5={t0+5*tclk+1n} r6={t0+6*tclk+1n}
 .param f1={t0+1.5*tclk+1n} f2={t0+2.5*tclk+1n} f3={t0+3.5*tclk+1n} f4={t0+4.5*tclk+1n} f5={t0+5.5*tclk+1n}
 
@@ -122,20 +125,21 @@ cw_dl dl 0 20f
 .option rshunt=1e9
 
 * tolerances as in the whole-converter bench, a third of the run time of
-* reltol=1e-4; the maximum step of 1 ns is the one that finished its runs
+* reltol=1e-4; the print step of 0.5 ns is also the maximum step, because a
+* run at ff_cold stopped with a collapsed time step at a CLK fall with 1 ns
 .option reltol=1e-3 chgtol=1e-13 klu
 
 .control
 save outp outn a_top b_top avdd
 
 * the analysis runs here only; a .tran line would repeat it in batch mode
-tran 1n 2275n
+tran 0.5n 2280n
 let vd = v(outp) - v(outn)
 
 * schedule as above
-let tclk = 166.667n
+let tclk = 167n
 let t0 = 10n + 6*tclk
-let t_end = 2275n
+let t_end = 2280n
 
 * each residue is read 2 ns before the sampling bank's top plate opens, where
 * it has settled; the amplifying bank's summing switches open with that top

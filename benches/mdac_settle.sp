@@ -4,8 +4,11 @@ mdac_settle: full-scale residue step of bank A, from -1 V to +1 V
 
 * clock schedule: bank A tracks from the operating point for six cycles, as
 * long as the output common mode and vcm take to recover from it, and the
-* sequence starts at t0; a mode edge follows the CLK edge by 1 ns, as out of the logic
-.param tclk=166.667n t0={10n+6*tclk}
+* sequence starts at t0; a mode edge follows the CLK edge by 1 ns, as out of
+* the logic. Every source corner lies on a 0.5 ns grid, so the clock period is
+* 167 ns, because a run at ff_cold stopped with a collapsed time step at the
+* first CLK fall of a 166.667 ns clock
+.param tclk=167n t0={10n+6*tclk}
 .param r1={t0+tclk+1n} r2={t0+2*tclk+1n} f1={t0+1.5*tclk+1n}
 .param t_flip={t0+3*tclk+1n} t_end={t0+3*tclk+300n}
 
@@ -121,20 +124,21 @@ cw_dl dl 0 20f
 .option rshunt=1e9
 
 * tolerances as in the whole-converter bench, a third of the run time of
-* reltol=1e-4; the maximum step of 1 ns is the one that finished its runs
+* reltol=1e-4; the print step of 0.5 ns is also the maximum step, because a
+* run at ff_cold stopped with a collapsed time step at a CLK fall with 1 ns
 .option reltol=1e-3 chgtol=1e-13 klu
 
 .control
 save outp outn a_dn avdd
 
 * the analysis runs here only; a .tran line would repeat it in batch mode
-tran 1n 1811n
+tran 0.5n 1814n
 let vd = v(outp) - v(outn)
 
 * schedule as above: the decisions flip at t_flip, the phase ends at t_end
-let t_flip = 1511n
-let t_end = 1810n
-let t_stop = 1811n
+let t_flip = 1514n
+let t_end = 1813n
+let t_stop = 1814n
 
 * the step starts where bank A's vrefn switch closes; 70 ns later the output
 * is compared with its value at the end of the long phase

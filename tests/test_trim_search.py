@@ -118,3 +118,12 @@ def test_interpolated_code_fails_on_a_bad_pair():
         trim_search.interpolated_code((8, 0.1), (9, 0.3))
     with pytest.raises(ValueError):
         trim_search.interpolated_code((8, 0.1), (9, 0.09))
+
+
+def test_deck_from_the_real_gain_bench():
+    template = (ROOT / "benches" / "mdac_gain.sp").read_text()
+    text = trim_search.deck(template, 3, "/run/header.spice", "/run/cells.spice", Path("/project"), code_b=12)
+    assert ".param trim_a=3 trim_b=12" in text
+    assert "trim_held" not in text and "$ROOT" not in text
+    assert text.count(".control\nset num_threads=1\n") == 1
+    assert "err_a_pct" in text and "err_b_pct" in text

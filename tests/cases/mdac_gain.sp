@@ -1,5 +1,5 @@
 mdac_gain known answer: ideal residues on the bench's schedule
-.param tclk=166.667n t0={10n+6*tclk}
+.param tclk=167n t0={10n+6*tclk}
 .param x1=0.5 b1=0 a1=-1 x2=1 b2=1 a2=1 b3=0.5 a3=0 b4=-1
 
 * top plates: bank A's closes through every phase 1, bank B's through every phase 2,

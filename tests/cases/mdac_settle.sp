@@ -1,5 +1,5 @@
 mdac_settle known answer: an ideal exponential step on the bench's schedule
-.param t_flip=1511n held=-1 step=2 tau=10n t_close=2.5n
+.param t_flip=1514n held=-1 step=2 tau=10n t_close=2.5n
 
 * bank A's vrefn switch closes t_close after the decisions flip
 va_dn a_dn 0 pwl(0 0 {t_flip+t_close-0.25n} 0 {t_flip+t_close+0.25n} 3.3)
