@@ -82,3 +82,75 @@ limit was eased. The last column names the bench, row or run that covers the fin
      - Every device whose gate sees the full AVDD is at least 0.6 um (NMOS) or 0.5 um (PMOS) long, and the
        datasheet states that 3.6 V exceeds the rating.
      - the operating conditions of the README, and the gate-length listing of ``make gate-lengths``
+   * - RV-1
+     - The strobe followed the CLK edge by 4.3 to 4.65 ns at tt, after the main edge had moved the bottom
+       plates, so the comparators read 1.22 to 1.47 times the residue. The thresholds moved to about +0.20 and
+       -0.21 V, and D9, which nothing corrects, rounded vin = 0.5009 V to 769 against 768.46.
+     - serious
+     - The strobe fires between the early edge and the main edge, the decision reaches switch_ctrl before the
+       next DAC switches close, and the logic's hold margin is 2 ns or more at ff_cold.
+     - the clock_gen timing rows at every corner, the output shift at the strobe that adc_dc prints, and the
+       conversion_rounding row at vin = 0.5009 V
+   * - RV-2
+     - The cascode gate biases came from single diodes sized at typical. At ss, 3.0 V and 125 C the cascodes and
+       sinks left saturation at full swing, the incremental gain fell from 77.5 to 52 dB and a 1 V residue was
+       0.98 mV short.
+     - serious
+     - Cascode biases from replicas that track the saturation voltage, 72 dB or more over plus and minus 1.0 V
+       of differential output, gain measured with residues out to plus and minus 1.0 V.
+     - the ota_swing_gain row, and the end points of mdac_gain
+   * - RV-3
+     - The MDAC benches and ota_loop ran on a behavioural bias, an ideal VCM, capacitors in place of the
+       comparators and PWL switch drives, and bias_startup loaded the bias with a bare diode.
+     - serious
+     - Every block bench instantiates the real bias, ladder, comparators and clock path, and bias_startup is
+       loaded with the OTA's bias input.
+     - mdac_settle, mdac_gain, trim_search, ota_loop, comp_offset and bias_startup at every corner
+   * - RV-4
+     - Rows that passed stood in the pending list, and an erring item of conversion_corners suppressed the check
+       for rows under which nothing fails, so a later miss would have ended in SIGNOFF OPEN.
+     - serious
+     - Every pending row under which nothing fails was removed, and each remaining reason names its run.
+     - signoff/pending as printed by CI
+   * - RV-5
+     - The decks' own measurements had no known-answer tests.
+     - serious
+     - A known-answer deck with ideal elements for each measurement, run by pytest on the bench's own
+       measurement lines, with inputs that must fail.
+     - the tests in tests/, run by ``make test``
+   * - RV-6
+     - Three corner conversions stopped with a collapsed time step, which left every run of conversion_corners
+       unjudged, and CI took 38 minutes.
+     - serious
+     - A 0.7 ns step limit with KLU in adc_dc, which finished the stopped runs, and the CPU time of every bench
+       counted against 200 CPU-minutes.
+     - conversion_corners at every corner, and the points per simulated microsecond that adc_dc prints
+   * - RV-7
+     - b_sum opened about 0.5 ns before a_top, the phase and switch-drive nets had no wire loads, ``make test``
+       failed without pytest, and .ci/run installed neither Verilator nor Icarus.
+     - minor
+     - b_sum has the gate depth of a_top, rajca carries wire estimates on those nets, ``make test`` installs its
+       Python packages and .ci/run installs what apt serves.
+     - the skew that clock_gen prints, and a CI run on a clean clone
+   * - SR-1
+     - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
+       residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be
+       even but within 1 LSB, so no DC row would show it.
+     - serious
+     - Already handled: switch_ctrl latches each mode while the other phase is high, so a mode acts only from
+       the next phase of its own kind. Idle and tracking start in phase 0.1 and tracking ends with phase 7.1.
+     - the output and decisions at every strobe of an adc_dc run at tt, and odd codes in conversion_typical
+   * - SR-2
+     - Idle OTA outputs tied to the VCM tap, whose source resistance is at least 25 kohm, would drive the output
+       stage's common-mode error current into it and move VCM by hundreds of millivolts.
+     - serious
+     - Already handled: the idle switches short the two outputs to each other, the CMFB keeps their common mode,
+       and only the summing nodes, which draw gate current alone, are held on VCM.
+     - VCM during idle in the same adc_dc run at tt
+   * - SR-3
+     - A start-up bench that settles against its own final value passes a bias that stays in its zero-current
+       state.
+     - serious
+     - bias_startup settles against the live current of an operating-point run at the same corner and prints no
+       start-up time when the output never reaches it.
+     - the bias_startup and bias_live_current rows at every corner, and the known-answer tests of bias_startup

@@ -2,19 +2,32 @@
 
 ## Symptom
 
-Some adc_dc runs stop with "Timestep too small" (the step falls to 6.25e-21 s) at a time that depends on the
+Some adc_dc runs stop with "Timestep too small" (the step falls to about 1e-21 s) at a time that depends on the
 input and the corner, for example 0.52 us, 2.10 us and 0.43 us. The same deck at the same corner always stops
 at the same time, and the other runs convert correctly.
 
 ## Cause
 
-Not found. The stops moved or disappeared when the charge tolerance was changed, but not with trtol, xmu, a
-round clock period or the trapezoidal method. ngspice gives no cause ("cause unrecorded").
+ngspice 45, not the circuit. It takes a large step across a fast edge (a CLK edge through the clock level
+shifter, or the fall of the strobe), converges, and rejects the step on its error estimate. The retry at the
+smaller step starts from the rejected point's solution instead of the last accepted one. The PSP models,
+loaded as OSDI, have no voltage limiting, so Newton runs away until PSP returns NaN, and every later retry
+starts from that NaN until the step collapses. The node that the log blames means nothing, because the
+convergence check returns on NaN without recording one.
 
-## Fix so far
+## Fix
 
-The deck runs at reltol 1e-3 with a charge tolerance of 1e-13 C, which finished every tt run and all but
-three of the 32 corner runs (about 8 CPU-minutes a run). A looser 1e-12 C ran three times faster but stopped
-in about a fifth of the runs. A repeat of a stopped run inside the deck does not help, because any ngspice
-error voids the run for the sign-off tool. conversion_corners stays in signoff/pending until every run
-finishes.
+The deck limits the step to 0.7 ns and factors with KLU, so that no step is large enough across an edge to be
+rejected from a far-off solution. The earlier tolerances stay (reltol 1e-3, chgtol 1e-13 C).
+
+| Deck options | ff_cold -0.2563 V | ff_cold -0.5107 V | ss_cold 0.9548 V | ss_cold -0.7421 V |
+|---|---|---|---|---|
+| no step limit | stops | stops | stops | finishes |
+| 1 ns, KLU | 381 | 251 | 1001 | stops at 1938 ns |
+| 0.7 ns, KLU | | | | 132 |
+| 0.5 ns, KLU | | | | 132 |
+
+The 0.7 ns and 0.5 ns runs took 3490 and 3970 time points per simulated microsecond, against about 2850 to
+3530 at 1 ns. The runs were made with `signoff sim` at the named corner on the schematic, before the strobe
+and OTA bias repairs. A repeat of a stopped run inside the deck does not help, because any ngspice error voids
+the run for the sign-off tool.
