@@ -26,9 +26,11 @@ vinn_src inn_src 0 1.4
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
-* clock with 1 ns edges, held low from the start of bank A's amplify phase
-vclk_src clk_src 0 pulse(0 {dvdd} 10n 1n 1n {tclk/2 - 1n} {tclk} 9)
-rclk clk_src clk 50
+* clock with 1 ns edges, held low from the start of bank A's amplify phase,
+* straight from the source; the 50 ohm of the whole-converter bench leave a
+* sub-picosecond node at the level shifter's input, and with it a run at
+* ff_cold stopped with a collapsed time step
+vclk_src clk 0 pulse(0 {dvdd} 10n 1n 1n {tclk/2 - 1n} {tclk} 9)
 
 * held trim codes
 vta0 ta0 0 {dvdd*(floor(trim_a/1) - 2*floor(trim_a/2))}
@@ -124,15 +126,14 @@ cw_dl dl 0 20f
 .option rshunt=1e9
 
 * tolerances as in the whole-converter bench, a third of the run time of
-* reltol=1e-4; the print step of 0.5 ns is also the maximum step, because a
-* run at ff_cold stopped with a collapsed time step at a CLK fall with 1 ns
+* reltol=1e-4, and a maximum step of 1 ns
 .option reltol=1e-3 chgtol=1e-13 klu
 
 .control
 save outp outn a_dn avdd
 
 * the analysis runs here only; a .tran line would repeat it in batch mode
-tran 0.5n 1814n
+tran 1n 1814n
 let vd = v(outp) - v(outn)
 
 * schedule as above: the decisions flip at t_flip, the phase ends at t_end
