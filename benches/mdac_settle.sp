@@ -26,11 +26,19 @@ vinn_src inn_src 0 1.4
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
-* clock with 1 ns edges, held low from the start of bank A's amplify phase,
-* straight from the source; the 50 ohm of the whole-converter bench leave a
-* sub-picosecond node at the level shifter's input, and with it a run at
-* ff_cold stopped with a collapsed time step
+* clock with 1 ns edges, held low from the start of bank A's amplify phase
 vclk_src clk 0 pulse(0 {dvdd} 10n 1n 1n {tclk/2 - 1n} {tclk} 9)
+
+* breakpoints only, every 0.25 ns for 8 ns after each CLK edge, so that no
+* step crosses the edges of the level shifters and clock_gen; without them,
+* runs at tt and ff_cold stopped with a collapsed time step at CLK falls
+vbreak break 0 pwl(0n 0 0.25n 0 0.5n 0 0.75n 0 1n 0 1.25n 0 1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0 2.75n 0
++ 3n 0 3.25n 0 3.5n 0 3.75n 0 4n 0 4.25n 0 4.5n 0 4.75n 0 5n 0 5.25n 0 5.5n 0 5.75n 0
++ 6n 0 6.25n 0 6.5n 0 6.75n 0 7n 0 7.25n 0 7.5n 0 7.75n 0 8n 0 83.5n 0 83.75n 0 84n 0
++ 84.25n 0 84.5n 0 84.75n 0 85n 0 85.25n 0 85.5n 0 85.75n 0 86n 0 86.25n 0 86.5n 0 86.75n 0 87n 0
++ 87.25n 0 87.5n 0 87.75n 0 88n 0 88.25n 0 88.5n 0 88.75n 0 89n 0 89.25n 0 89.5n 0 89.75n 0 90n 0
++ 90.25n 0 90.5n 0 90.75n 0 91n 0 91.25n 0 91.5n 0 167n 0) r=0 td=10n
+rbreak break 0 1meg
 
 * held trim codes
 vta0 ta0 0 {dvdd*(floor(trim_a/1) - 2*floor(trim_a/2))}
