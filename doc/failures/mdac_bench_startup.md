@@ -10,4 +10,4 @@ The switched-capacitor CMFB has no DC path to cmc, so the operating point leaves
 
 ## Fix
 
-Both MDAC benches hold bank A in track for six cycles from the operating point, as long as the output common mode and VCM take to recover, and start their sequences after that, much as a conversion tracks for seven cycles. The pre-roll is 1 us of the 2.3 us of mdac_gain and of the 1.8 us of mdac_settle. To pay for it, both decks use the whole-converter bench's rshunt, reltol and chgtol, with KLU and a 1 ns maximum step. The first deck took 7.9 CPU-minutes for 1.28 us at reltol=1e-4 and a 0.5 ns step, and the final mdac_gain takes 2.5 CPU-minutes for 2.28 us at tt.
+Both MDAC benches hold bank A in track for six cycles from the operating point, as long as the output common mode and VCM take to recover, and start their sequences after that, much as a conversion tracks for seven cycles. The pre-roll is 1 us of the 2.3 us of mdac_gain and of the 1.8 us of mdac_settle. To pay for it, both decks use the whole-converter bench's rshunt, reltol and chgtol, with KLU and a 1 ns maximum step. The first deck took 7.9 CPU-minutes for 1.28 us at reltol=1e-4 and a 0.5 ns step, and mdac_gain now takes 3.8 CPU-minutes for 2.28 us at tt, with the breakpoints of the time-step note.
