@@ -27,7 +27,8 @@ rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
 * clock with 1 ns edges
-vclk_src clk 0 pulse(0 {dvdd} 10n 1n 1n {tclk/2 - 1n} {tclk})
+vclk_src clk_src 0 pulse(0 {dvdd} 10n 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_src clk 50
 
 * breakpoints only, every 0.25 ns for 8 ns after each CLK edge, so that no
 * step crosses the edges of the level shifters and clock_gen; without them,

@@ -24,4 +24,4 @@ Every stop fell within 5 ns of a falling CLK edge, 0.6 to 0.7 ns in where the le
 
 ## Fix
 
-A breakpoint-only PWL source (vbreak, on a 1 Mohm load) repeats every clock period and puts a breakpoint every 0.25 ns for 8 ns after each CLK edge, so that no step crosses the edges of the level shifters and clock_gen. It finished both runs that had stopped with the 1 ns maximum step. The benches also drive CLK straight from its source and keep every source corner on a 0.5 ns grid with a 167 ns clock, as the comparator benches do. The phases are 0.17 ns longer than at 6 MHz, which leaves the settling window unchanged, because mdac_settle times its 70 ns from the step itself. The breakpoints raise the time points from about 1700 to about 3000 a microsecond, and the CPU time by about half. A stop can still come back, because the cause is in ngspice and not in the deck.
+A breakpoint-only PWL source (vbreak, on a 1 Mohm load) repeats every clock period and puts a breakpoint every 0.25 ns for 8 ns after each CLK edge, so that no step crosses the edges of the level shifters and clock_gen. It finished both runs that had stopped with the 1 ns maximum step. The benches keep every source corner on a 0.5 ns grid with a 167 ns clock, as the comparator benches do, and feed CLK through 50 ohm as adc_dc does. The phases are 0.17 ns longer than at 6 MHz, which leaves the settling window unchanged, because mdac_settle times its 70 ns from the step itself. The breakpoints raise the time points from about 1700 to about 3000 a microsecond, and the CPU time by about half. A stop can still come back, because the cause is in ngspice and not in the deck.
