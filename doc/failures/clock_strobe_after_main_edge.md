@@ -46,6 +46,19 @@ All in ns; decision_errors is 0 at every corner. In the whole converter at tt (v
 
 ## What remains
 
+conversion_typical misses at vin = -0.9613 V: the code is 21 against 19.81 (1.19 LSB), where the old clock path gave 20. The other nine inputs stay within 0.86 LSB (0.9548 V gives 1000 against 1000.86, as before). The cause is the skew fix, not the strobe. With the old clock path b_sum opened 0.24 ns before a_top in the whole converter; for that time the OTA had no feedback and its output kept moving away from zero, and bank A sampled about 0.15% more than the residue. The residues of a conversion at -0.9613 V give an effective gain of 2.0016 for bank A and 1.9987 for bank B with the old path, and 1.9986 and 1.9987 with the new one. Runs at tt, vin = -0.9613 V:
+
+| Netlist | code | err_lsb |
+|---|---|---|
+| old clock path | 20 | 0.19 |
+| new clock path | 21 | 1.19 |
+| new, b_sum driven straight from c1p1e_b as before | 20 | 0.19 |
+| new, held trim 7 and 7 | 21 | 1.19 |
+| new, held trim 9 and 9 | 20 | 0.19 (and 1000 at 0.9548 V, 0.86 LSB) |
+
+So with both early-edge switches opening together, the held trim codes (chosen on mdac_gain, whose gates come from PWL sources) leave both banks of the whole converter about 0.07% short, and the full-scale input crosses the rounding point. The trim is for the MDAC benches to settle on the real drives (pending item mdac_bench_drives); the clock path keeps the order that the plan asks for.
+
+
 From the early edge to the strobe the output still moves by about 3.5% of the residue (17.5 mV on the 0.5 V transfer residue, strobe_shift_mv in adc_dc). The move starts with the strobe itself: the comparators' input pairs kick an OTA output that has no feedback after the early edge. It shifts the thresholds to about +-0.259 V, which the redundancy corrects for D1 to D8, and for D9 it is worth about 0.02 LSB at the input.
 
 The comparator's 4 ns decision budget at 1 mV is longer than the 3.1 to 4.1 ns from the strobe to the next phase's dac term. The comparators as drawn decide 1 mV in 1.15 to 2.39 ns (comp_delay), which leaves about 1.7 ns or more at every corner; clock_decision_before_dac itself is measured at 100 mV past the thresholds, where the decision takes 0.91 to 1.77 ns.
