@@ -46,6 +46,9 @@ All in ns; decision_errors is 0 at every corner. In the whole converter at tt (v
 
 ## What remains
 
+conversion_corners (pending) was run once on this netlist with six runs at a time on a loaded machine. The three runs that stopped before (ff_cold at -0.2563 and -0.5107 V, ss_cold at 0.9548 V) now finish within 0.86 LSB; six others stop instead, with a collapsed time step (ss_cold -0.2563 V at 0.105 us, ff_cold -0.7421 V at 1.60 us, ff_cold 0.9548 V at 1.27 us) or a failed operating point (ss_hot at -0.2563, -0.7421 and 0.9548 V), and three were cut by the 20-minute limit. Every run that finished is within 0.86 LSB except tt at -0.9613 V (1.19 LSB, below).
+
+
 conversion_typical misses at vin = -0.9613 V: the code is 21 against 19.81 (1.19 LSB), where the old clock path gave 20. The other nine inputs stay within 0.86 LSB (0.9548 V gives 1000 against 1000.86, as before). The cause is the skew fix, not the strobe. With the old clock path b_sum opened 0.24 ns before a_top in the whole converter; for that time the OTA had no feedback and its output kept moving away from zero, and bank A sampled about 0.15% more than the residue. The residues of a conversion at -0.9613 V give an effective gain of 2.0016 for bank A and 1.9987 for bank B with the old path, and 1.9986 and 1.9987 with the new one. Runs at tt, vin = -0.9613 V:
 
 | Netlist | code | err_lsb |
