@@ -26,15 +26,6 @@ xmnb mid1 b mid2 vss sg13_hv_nmos w=2u l=0.6u ; series of three, 0.3 ns fall int
 xmnc mid2 c vss vss sg13_hv_nmos w=2u l=0.6u ; series of three, 0.3 ns fall into one drive
 .ends switch_ctrl_nand3
 
-.subckt switch_ctrl_nand3_wide a b c out avdd vss
-xmpa out a avdd avdd sg13_hv_pmos w=3u l=0.5u ; drives one wide drive pair, half again the nand3
-xmpb out b avdd avdd sg13_hv_pmos w=3u l=0.5u ; drives one wide drive pair, half again the nand3
-xmpc out c avdd avdd sg13_hv_pmos w=3u l=0.5u ; drives one wide drive pair, half again the nand3
-xmna out a mid1 vss sg13_hv_nmos w=3u l=0.6u ; series of three, half again the nand3
-xmnb mid1 b mid2 vss sg13_hv_nmos w=3u l=0.6u ; series of three, half again the nand3
-xmnc mid2 c vss vss sg13_hv_nmos w=3u l=0.6u ; series of three, half again the nand3
-.ends switch_ctrl_nand3_wide
-
 .subckt switch_ctrl_nand4 a b c d out avdd vss
 xmpa out a avdd avdd sg13_hv_pmos w=2u l=0.5u ; drives one drive pair
 xmpb out b avdd avdd sg13_hv_pmos w=2u l=0.5u ; drives one drive pair
@@ -45,17 +36,6 @@ xmnb mid1 b mid2 vss sg13_hv_nmos w=3u l=0.6u ; series of four, wider to match t
 xmnc mid2 c mid3 vss sg13_hv_nmos w=3u l=0.6u ; series of four, wider to match the nand3
 xmnd mid3 d vss vss sg13_hv_nmos w=3u l=0.6u ; series of four, wider to match the nand3
 .ends switch_ctrl_nand4
-
-.subckt switch_ctrl_nand4_wide a b c d out avdd vss
-xmpa out a avdd avdd sg13_hv_pmos w=3u l=0.5u ; drives one wide drive pair, half again the nand4
-xmpb out b avdd avdd sg13_hv_pmos w=3u l=0.5u ; drives one wide drive pair, half again the nand4
-xmpc out c avdd avdd sg13_hv_pmos w=3u l=0.5u ; drives one wide drive pair, half again the nand4
-xmpd out d avdd avdd sg13_hv_pmos w=3u l=0.5u ; drives one wide drive pair, half again the nand4
-xmna out a mid1 vss sg13_hv_nmos w=4.5u l=0.6u ; series of four, half again the nand4
-xmnb mid1 b mid2 vss sg13_hv_nmos w=4.5u l=0.6u ; series of four, half again the nand4
-xmnc mid2 c mid3 vss sg13_hv_nmos w=4.5u l=0.6u ; series of four, half again the nand4
-xmnd mid3 d vss vss sg13_hv_nmos w=4.5u l=0.6u ; series of four, half again the nand4
-.ends switch_ctrl_nand4_wide
 
 .subckt switch_ctrl_nor2 a b out avdd vss
 xmpa mid a avdd avdd sg13_hv_pmos w=3u l=0.5u ; series pair, as strong as the nmos
@@ -85,17 +65,6 @@ xmn2 on_b on vss vss sg13_hv_nmos w=1u l=0.6u ; fanout of three
 xmp3 out on_b avdd avdd sg13_hv_pmos w=6u l=0.5u ; 0.6 ns edge into 150 fF at ss_cold
 xmn3 out on_b vss vss sg13_hv_nmos w=2u l=0.6u ; 0.6 ns edge into 150 fF at ss_cold
 .ends switch_ctrl_drive
-
-* switch drive for the summing switches, whose 20/40 um gates load it about half again as
-* much as the 10/20 um top plates, so that both open together
-.subckt switch_ctrl_drive_wide on out out_b avdd vss
-xmp1 out_b on avdd avdd sg13_hv_pmos w=9u l=0.5u ; half again the drive, for half again the load
-xmn1 out_b on vss vss sg13_hv_nmos w=3u l=0.6u ; half again the drive, for half again the load
-xmp2 on_b on avdd avdd sg13_hv_pmos w=4.5u l=0.5u ; fanout of three
-xmn2 on_b on vss vss sg13_hv_nmos w=1.5u l=0.6u ; fanout of three
-xmp3 out on_b avdd avdd sg13_hv_pmos w=9u l=0.5u ; half again the drive, for half again the load
-xmn3 out on_b vss vss sg13_hv_nmos w=3u l=0.6u ; half again the drive, for half again the load
-.ends switch_ctrl_drive_wide
 
 * switch drive from an active-low term
 .subckt switch_ctrl_drive_n on_b out out_b avdd vss
@@ -146,9 +115,8 @@ xtrack t1p1_b t2p2_b track avdd vss switch_ctrl_nand2_wide
 xtracki track track_b avdd vss switch_ctrl_inv
 xbnext x2p2_b c2p2_b next avdd vss switch_ctrl_nand2_wide
 * the summing switches open on the early edge with the sampling top plate, so
-* the residue is frozen before the bottom plates move; bank A's pass a nand4 with two
-* inputs held high, as deep as the top plates of bank B, so that both open together
-xasum avdd avdd x2p2e_b c2p2e_b next_early avdd vss switch_ctrl_nand4_wide
+* the residue is frozen before the bottom plates move
+xasum x2p2e_b c2p2e_b next_early avdd vss switch_ctrl_nand2_wide
 xadp c2p2 qh a_dp_on_b avdd vss switch_ctrl_nand2
 xadz c2p2 zero a_dz_on_b avdd vss switch_ctrl_nand2
 xadn c2p2 ql_b a_dn_on_b avdd vss switch_ctrl_nand2
@@ -157,9 +125,6 @@ xbdn c1p1 ql_b b_dn_on_b avdd vss switch_ctrl_nand2
 xbdz0 c1p1 zero b_dz0_b avdd vss switch_ctrl_nand2
 xbdz b_dz0_b track_b b_dz_on avdd vss switch_ctrl_nand2
 xatop t1p1e_b t2p2e_b c1p1e_b a_top_on avdd vss switch_ctrl_nand3
-* the summing switches of bank B pass a nand3 with two inputs held high, as deep as the top
-* plates of bank A, so that both open together
-xbsum avdd avdd c1p1e_b b_sum_on avdd vss switch_ctrl_nand3_wide
 xacso c1p1_b x2p2_b a_cso_on avdd vss switch_ctrl_nand2
 xacfo c1p1_b x2p2_b c2p2_b a_cfo_on avdd vss switch_ctrl_nand3
 xbtop t1p1e_b t2p2e_b x2p2e_b c2p2e_b b_top_on avdd vss switch_ctrl_nand4
@@ -170,14 +135,14 @@ xda_in track a_in a_in_b avdd vss switch_ctrl_drive
 xda_top a_top_on a_top a_top_b avdd vss switch_ctrl_drive
 xda_cso a_cso_on a_cso a_cso_b avdd vss switch_ctrl_drive
 xda_cfo a_cfo_on a_cfo a_cfo_b avdd vss switch_ctrl_drive
-xda_sum next_early a_sum a_sum_b avdd vss switch_ctrl_drive_wide
+xda_sum next_early a_sum a_sum_b avdd vss switch_ctrl_drive
 xda_dp a_dp_on_b a_dp a_dp_b avdd vss switch_ctrl_drive_n
 xda_dz a_dz_on_b a_dz a_dz_b avdd vss switch_ctrl_drive_n
 xda_dn a_dn_on_b a_dn a_dn_b avdd vss switch_ctrl_drive_n
 xdb_top b_top_on b_top b_top_b avdd vss switch_ctrl_drive
 xdb_cso next b_cso b_cso_b avdd vss switch_ctrl_drive
 xdb_cfo b_cfo_on b_cfo b_cfo_b avdd vss switch_ctrl_drive
-xdb_sum b_sum_on b_sum b_sum_b avdd vss switch_ctrl_drive_wide
+xdb_sum c1p1e_b b_sum b_sum_b avdd vss switch_ctrl_drive_n
 xdb_dp b_dp_on_b b_dp b_dp_b avdd vss switch_ctrl_drive_n
 xdb_dz b_dz_on b_dz b_dz_b avdd vss switch_ctrl_drive
 xdb_dn b_dn_on_b b_dn b_dn_b avdd vss switch_ctrl_drive_n

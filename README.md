@@ -96,8 +96,11 @@ of the specification requires. `make gate-lengths` lists every HV device with it
 ## Use
 
 The project needs the sign-off tool `signoff`, ngspice 45 with Verilator co-simulation (d_cosim), Icarus
-Verilog, Python 3 with pytest, and the IHP SG13G2 kit under $PDK_ROOT. Only SIGNOFF PASS, the last line of
-`signoff run`, means signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+Verilog, Python 3, and the IHP SG13G2 kit under $PDK_ROOT. `make test` installs the Python packages of
+requirements.txt (pytest and NumPy). `.ci/run` installs through apt whatever of make, g++, pip, ngspice,
+Verilator and Icarus the machine lacks, and stops with a message for a tool that no package serves, such as
+`signoff`. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every
+failing item is on the pending list.
 
     make convert VIN=0.25      # one DC input on transistors at the typical corner, prints the code
     make test                  # the project's own tests
@@ -111,7 +114,9 @@ in signoff/.
 | `make rtl` | verilates rtl/ into the shared library that ngspice's d_cosim loads |
 | `make logic` | the self-checking Icarus testbench of the control logic |
 | `make signoff` | `signoff run signoff/rajca.toml` |
-| `make crossings` | the shortest block benches at the corner crossings, recorded in runs/ |
+| `make crossings` | the shortest block benches at the corner crossings, recorded in runs/crossings.txt |
+| `make crossings-converter` | the whole converter at ff_hot_low and ss_hot_fast_rc on the inputs of conversion_corners, recorded in runs/crossings_converter.txt |
+| `make trim-mismatch` | the best trim code of each bank for 30 fixed-seed mismatch samples at tt, recorded in runs/trim_mismatch.txt |
 | `make gate-lengths` | the HV devices with their gate lengths |
 
 ## Layout of the repository
