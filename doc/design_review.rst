@@ -129,9 +129,10 @@ limit was eased. The last column names the bench, row or run that covers the fin
      - b_sum opened about 0.5 ns before a_top, the phase and switch-drive nets had no wire loads, ``make test``
        failed without pytest, and .ci/run installed neither Verilator nor Icarus.
      - minor
-     - b_sum has the gate depth of a_top, rajca carries wire estimates on those nets, ``make test`` installs its
-       Python packages and .ci/run installs what apt serves.
-     - the skew that clock_gen prints, and a CI run on a clean clone
+     - rajca carries wire estimates on those nets, ``make test`` installs its Python packages and .ci/run
+       installs what apt serves. b_sum at the gate depth of a_top lost 0.15% of the first residue and moved
+       vin = -0.9613 V to code 21 at tt, so the earlier drive stays and the skew row is pending.
+     - the clock_sum_top_skew row that clock_gen prints, pending
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be
@@ -139,14 +140,15 @@ limit was eased. The last column names the bench, row or run that covers the fin
      - serious
      - Already handled: switch_ctrl latches each mode while the other phase is high, so a mode acts only from
        the next phase of its own kind. Idle and tracking start in phase 0.1 and tracking ends with phase 7.1.
-     - the output and decisions at every strobe of an adc_dc run at tt, and odd codes in conversion_typical
+     - the latches of switch_ctrl as read in its netlist; an adc_dc run at tt that saves the output and the
+       decisions at every strobe is not made yet
    * - SR-2
      - Idle OTA outputs tied to the VCM tap, whose source resistance is at least 25 kohm, would drive the output
        stage's common-mode error current into it and move VCM by hundreds of millivolts.
      - serious
      - Already handled: the idle switches short the two outputs to each other, the CMFB keeps their common mode,
        and only the summing nodes, which draw gate current alone, are held on VCM.
-     - VCM during idle in the same adc_dc run at tt
+     - the idle switches as read in mdac_core; VCM during idle is not yet measured in a run
    * - SR-3
      - A start-up bench that settles against its own final value passes a bias that stays in its zero-current
        state.
