@@ -47,7 +47,7 @@ Single runs of the repaired schematic (`signoff sim signoff/rajca.toml BENCH`):
 | bias_startup | tt, ss_cold, ss_hot, ff_cold | 0.77 to 0.82 us, live current 7.5 to 11.2 uA |
 | mdac_settle | tt | err_mv 0.033, step_v 1.9988 |
 | trim_search | tt, 25 C | best codes 7 and 7, held 7 and 7 (with the equal-depth summing drive) |
-| adc_dc | tt | vin = -0.9613 V converts to 20 (0.19 LSB), vin = 0.5009 V to 768 |
+| adc_dc | tt | vin = -0.9613 V converts to 20 (0.19 LSB); vin = 0.5009 V converted to 768 with the equal-depth summing drive, not yet run with the drive kept |
 
 conversion_corners and the MDAC rows at the slow and fast corners have not been rerun on the repaired
 circuit as a whole. The crossings in runs/crossings.txt are from the earlier blocks.
