@@ -41,7 +41,7 @@ cdh dout_hi 0 20f
 cdl dout_lo 0 20f
 
 * the clock generator's operating point needs the shunt (doc/failures/clock_gen_operating_point.md)
-.option rshunt=1e12
+.option rshunt=1e9
 
 .save v(q_hi) v(qb_hi) v(q_lo) v(qb_lo)
 

@@ -1,1 +1,1 @@
-.param trim_a=7 trim_b=7
+.param trim_a=8 trim_b=7

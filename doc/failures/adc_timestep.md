@@ -31,3 +31,7 @@ The 0.7 ns and 0.5 ns runs took 3490 and 3970 time points per simulated microsec
 3530 at 1 ns. The runs were made with `signoff sim` at the named corner on the schematic, before the strobe
 and OTA bias repairs. A repeat of a stopped run inside the deck does not help, because any ngspice error voids
 the run for the sign-off tool.
+
+## After the strobe and OTA bias repairs
+
+In the CI run of afea355, ff_cold at -0.5107 V stopped again, at 2.27 us with the 0.7 ns limit, and every other run finished. With a 0.6 ns limit the same run stopped at 1.84 us, and with 0.5 ns it converted to 251 (0.48 LSB, strobe shift 16.7 mV, `signoff sim signoff/rajca.toml adc_dc --corner ff_cold --at vin=-0.5107`, schematic). The deck keeps 0.7 ns until the other 33 runs are repeated at 0.5 ns, and conversion_corners and strobe_shift stay on the pending list meanwhile.

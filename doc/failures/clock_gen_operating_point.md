@@ -11,3 +11,7 @@ The delay elements use rppd resistors. With the level shifter and the clock gene
 ## Fix
 
 The benches that contain the clock generator set `.option rshunt=1e12`, which puts 1 Tohm from every node to ground. This adds about 4 pA a node at 3.6 V and moves no timing figure. The operating point then converges at every corner. Any other deck that instantiates clock_gen, such as a whole-converter run, needs the same option, so it belongs in the project's spice options.
+
+## Mismatch samples at ff_cold
+
+With 1 Tohm, five of the 30 comp_offset samples at ff_cold (1, 9, 11, 14 and 15) still found no operating point, and gmin and source stepping failed as above. With `.option rshunt=1e9`, as the MDAC benches already use, sample 1 converged and all 30 samples at ff_cold gave a trip point (largest offset 28.75 mV, `signoff sim signoff/rajca.toml comp_offset --corner ff_cold`, schematic). The shunt adds at most 3.6 nA a node at 3.6 V, which moves an input behind its 1 kohm source by 3.6 uV, so comp_offset now uses 1 Gohm.
