@@ -69,9 +69,10 @@ save xadc.outp xadc.outn xadc.p1e xadc.p2e xadc.strobe
 * 15 clock cycles from reset to the DVALID of the first whole conversion;
 * a .tran line would run the analysis a second time in batch mode
 * ngspice retries a step rejected for its error from that step's own solution,
-* on which the psp models can diverge to nan; a 0.7 ns step limit keeps it
-* from taking the large steps across fast edges that get rejected
-tran 5n 2540n 0 0.7n
+* on which the psp models can diverge to nan; a 0.5 ns step limit keeps it
+* from taking the large steps across fast edges that get rejected (0.7 ns
+* still stopped three ff_cold inputs, doc/failures/adc_timestep.md)
+tran 5n 2540n 0 0.5n
 
 * power of every source over one whole conversion, cycle 0 to cycle 0
 let supplied = -v(avdd)*i(vavdd) - v(dvdd)*i(vdvdd) - v(refp_src)*i(vrefp_src) - v(refn_src)*i(vrefn_src) - v(inp_src)*i(vinp_src) - v(inn_src)*i(vinn_src) - v(clk_src)*i(vclk_src)

@@ -135,14 +135,15 @@ cw_dl dl 0 20f
 .option rshunt=1e9
 
 * tolerances as in the whole-converter bench, a third of the run time of
-* reltol=1e-4, and a maximum step of 1 ns
+* reltol=1e-4, and a maximum step of 0.5 ns, as in adc_dc: with 1 ns the
+* ff_cold run stopped with a collapsed step (doc/failures/trim_search_timestep.md)
 .option reltol=1e-3 chgtol=1e-13 klu
 
 .control
 save outp outn a_dn avdd
 
 * the analysis runs here only; a .tran line would repeat it in batch mode
-tran 1n 1814n
+tran 1n 1814n 0 0.5n
 let vd = v(outp) - v(outn)
 
 * schedule as above: the decisions flip at t_flip, the phase ends at t_end

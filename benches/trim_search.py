@@ -12,7 +12,6 @@ WORKERS = int(os.environ.get("TRIM_SEARCH_WORKERS", "4"))
 STEP_PCT = 0.0808
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 HELD = re.compile(r"^\s*\.param\s+trim_a\s*=\s*(\d+)\s+trim_b\s*=\s*(\d+)\s*$", re.MULTILINE)
-RETRY_TRAN = ("\ntran 1n 2280n\n", "\ntran 1n 2280n 0 0.5n\n")
 
 
 def read_figures(text):
@@ -95,13 +94,6 @@ def simulate(folder, text):
     (folder / "run.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, check=False)
     (folder / "run.log").write_text(run.stdout + run.stderr)
-
-    # a collapsed time step is retried once with a 0.5 ns step limit, because
-    # code 1 at tt stopped mid-phase with nothing switching (doc/failures/trim_search_timestep.md)
-    if "Timestep too small" in run.stdout + run.stderr and RETRY_TRAN[0] in text:
-        (folder / "retry.sp").write_text(text.replace(RETRY_TRAN[0], RETRY_TRAN[1], 1))
-        run = subprocess.run(["ngspice", "-b", "retry.sp"], cwd=folder, capture_output=True, text=True, check=False)
-        (folder / "retry.log").write_text(run.stdout + run.stderr)
     if "Timestep too small" in run.stdout + run.stderr:
         return 1, run.stdout
     return run.returncode, run.stdout

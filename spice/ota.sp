@@ -30,8 +30,8 @@ xmb9 repn ibias vss vss sg13_hv_nmos w=14.375u l=2u ng=2 ; 1.25 times two finger
 
 * input pair and tail
 xm0 tail ibias vss vss sg13_hv_nmos w=517.5u l=2u ng=90 ; 45 times ibias, 450 uA typical
-xm1 foldn inp tail vss sg13_hv_nmos w=66u l=0.6u ng=12 ; gm 1.85 mS at ss_cold, gm/id 13
-xm2 foldp inn tail vss sg13_hv_nmos w=66u l=0.6u ng=12 ; gm 1.85 mS at ss_cold, gm/id 13
+xm1 foldn inp tail vss sg13_hv_nmos w=99u l=0.6u ng=18 ; 1.5 times the 66 um that settled a 2 V step to 0.66 mV at ss_hot, more gm at the same current
+xm2 foldp inn tail vss sg13_hv_nmos w=99u l=0.6u ng=18 ; 1.5 times the 66 um that settled a 2 V step to 0.66 mV at ss_hot, more gm at the same current
 
 * folding sources: a fixed half and a half steered by cmc, whose rise lowers the output common mode
 xm3 foldn vbp avdd avdd sg13_hv_pmos w=441u l=1u ng=45 ; 225 uA at gm/id 9, wide to lower its saturation voltage

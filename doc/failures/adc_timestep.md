@@ -35,3 +35,7 @@ the run for the sign-off tool.
 ## After the strobe and OTA bias repairs
 
 In the CI run of afea355, ff_cold at -0.5107 V stopped again, at 2.27 us with the 0.7 ns limit, and every other run finished. With a 0.6 ns limit the same run stopped at 1.84 us, and with 0.5 ns it converted to 251 (0.48 LSB, strobe shift 16.7 mV, `signoff sim signoff/rajca.toml adc_dc --corner ff_cold --at vin=-0.5107`, schematic). The deck keeps 0.7 ns until the other 33 runs are repeated at 0.5 ns, and conversion_corners and strobe_shift stay on the pending list meanwhile.
+
+## 0.5 ns in every MDAC and converter deck
+
+The held trim 8/7 stopped the ff_cold runs of mdac_gain and mdac_settle at 0.27 us with their 1 ns step, and the clean-clone run of 78e75e6 stopped two ff_cold conversions (-0.7421 V at 0.94 us and one more). adc_dc, mdac_gain and mdac_settle now limit the step to 0.5 ns. With it, ff_cold at -0.7421 V converted to 132 (0.045 LSB, strobe shift 18.5 mV), and a conversion at tt took 4163 time points per simulated microsecond and 206 CPU-seconds on a loaded machine (`signoff sim signoff/rajca.toml adc_dc`, schematic). Whether all 34 runs finish is shown by the CI run of the commit that made this change.

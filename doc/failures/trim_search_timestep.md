@@ -10,4 +10,4 @@ It is the ngspice behaviour of the whole-converter runs (adc_timestep.md): a rej
 
 ## Fix
 
-trim_search.py reruns a code whose log shows a collapsed time step once, with the step limited to 0.5 ns, and keeps both logs. A code that stops again still fails the search. The deck itself keeps its 1 ns step, because mdac_gain runs it at every corner without a stop.
+The first fix reran a code whose log showed a collapsed time step once, with the step limited to 0.5 ns. With the held trim 8/7 chosen by that search, mdac_gain and mdac_settle then stopped at ff_cold at 0.27 us the same way, so the 0.5 ns limit moved into the mdac_gain and mdac_settle decks themselves, as in adc_dc, and the rerun was taken out of trim_search.py. With it, all sixteen codes of trim_search at tt and 25 C finished and chose 8/7 again, and mdac_gain and mdac_settle finished at all four corners (`signoff sim signoff/rajca.toml trim_search --corner tt`, `mdac_gain` and `mdac_settle` at tt, ss_cold, ss_hot and ff_cold, schematic). A pad capacitance of 1 pF on each reference pin, tried first on the stopped ff_cold run of mdac_gain, still stopped at 0.27 us, and reltol 1e-4 finished it at 5416 time points per simulated microsecond against 4180 with the 0.5 ns limit.
