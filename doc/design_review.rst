@@ -140,15 +140,18 @@ limit was eased. The last column names the bench, row or run that covers the fin
      - serious
      - Already handled: switch_ctrl latches each mode while the other phase is high, so a mode acts only from
        the next phase of its own kind. Idle and tracking start in phase 0.1 and tracking ends with phase 7.1.
-     - the latches of switch_ctrl as read in its netlist; an adc_dc run at tt that saves the output and the
-       decisions at every strobe is not made yet
+     - the strobe trace at tt (runs/strobe_trace_tt.txt, vin = 0.2477 V, schematic): bank A's top plate last
+       opens 7.51 cycles into the conversion, at the end of phase 7.1, residue 8 stands at +0.43 V in phase 11.2,
+       D9 = +1 is taken on it, and the code is 639 against 638.82
    * - SR-2
      - Idle OTA outputs tied to the VCM tap, whose source resistance is at least 25 kohm, would drive the output
        stage's common-mode error current into it and move VCM by hundreds of millivolts.
      - serious
      - Already handled: the idle switches short the two outputs to each other, the CMFB keeps their common mode,
        and only the summing nodes, which draw gate current alone, are held on VCM.
-     - the idle switches as read in mdac_core; VCM during idle is not yet measured in a run
+     - the same trace: VCM stays within 1.611 and 1.681 V while the OTA idles from cycle 3 on; in cycles 0 to
+       2 of the first conversion after the operating point it reaches 1.91 V while the CMFB pulls the outputs
+       down from 3.27 V
    * - SR-3
      - A start-up bench that settles against its own final value passes a bias that stays in its zero-current
        state.

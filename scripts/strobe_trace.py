@@ -20,10 +20,10 @@ TCLK = 166.667e-9
 T_CLK0 = 10e-9 + 0.5e-9  # mid-swing of the first CLK rise
 VREF = 1.0
 THRESHOLD = VREF / 4
-SAVE = "save xadc.outp xadc.outn xadc.vcm xadc.idle xadc.strobe xadc.qh xadc.ql dvalid inp_src inn_src\n"
-COLUMNS = ["outp", "outn", "vcm", "idle", "strobe", "qh", "ql", "dvalid", "inp", "inn"]
+SAVE = "save xadc.outp xadc.outn xadc.vcm xadc.idle xadc.strobe xadc.qh xadc.ql dvalid inp_src inn_src xadc.a_top xadc.a_in\n"
+COLUMNS = ["outp", "outn", "vcm", "idle", "strobe", "qh", "ql", "dvalid", "inp", "inn", "a_top", "a_in"]
 WRITE = ("wrdata trace.txt v(xadc.outp) v(xadc.outn) v(xadc.vcm) v(xadc.idle) v(xadc.strobe)"
-         " v(xadc.qh) v(xadc.ql) v(dvalid) v(inp_src) v(inn_src)\n")
+         " v(xadc.qh) v(xadc.ql) v(dvalid) v(inp_src) v(inn_src) v(xadc.a_top) v(xadc.a_in)\n")
 
 
 def crossings(times, values, level, rising=True):
@@ -80,13 +80,21 @@ def main():
 
     print(f"strobe trace of {folder}")
     print(f"vin = {vin:.5f} V, ideal code {512 + vin * 512:.2f}, cycle 0 starts at {cycle0 * 1e9:.1f} ns")
-    idle_on = [t for t, v in zip(times, data["idle"]) if cycle0 + TCLK < t < cycle0 + 7 * TCLK and v > avdd / 2]
-    vcm_idle = [v for t, v, i in zip(times, data["vcm"], data["idle"]) if cycle0 + TCLK < t < cycle0 + 7 * TCLK and i > avdd / 2]
-    if not idle_on:
-        print("idle: never high in cycles 1 to 6")
-    else:
-        print(f"VCM while the OTA idles (cycles 1 to 6): {min(vcm_idle):.4f} to {max(vcm_idle):.4f} V")
-    print(" strobe  time_ns  cycle.phase   vd_V     predicted_V  qh ql  D")
+    for cycle in range(0, 8):
+        span = [(v, i) for t, v, i in zip(times, data["vcm"], data["idle"])
+                if cycle0 + cycle * TCLK <= t < cycle0 + (cycle + 1) * TCLK]
+        idle = [v for v, i in span if i > avdd / 2]
+        if idle:
+            print(f"cycle {cycle}: VCM {min(idle):.4f} to {max(idle):.4f} V while the OTA idles")
+        else:
+            print(f"cycle {cycle}: the OTA does not idle")
+    tops = [t for t in crossings(times, data["a_top"], avdd / 2, rising=False) if cycle0 < t < t_valid[0]]
+    ins = [t for t in crossings(times, data["a_in"], avdd / 2, rising=False) if cycle0 < t < t_valid[0]]
+    for name, edges in (("bank A top plate (a_top)", tops), ("bank A input switches (a_in)", ins)):
+        for t in edges:
+            ended = t - cycle0
+            print(f"{name} opens at {t * 1e9:.1f} ns, {ended / TCLK:.3f} cycles after cycle 0 starts")
+    print(" strobe  time_ns  cycle.phase   vd_V     predicted_V  qh ql  D   (predicted: the ideal residue from vin and the decisions before it)")
     residue = vin
     decisions = []
     for index, t in enumerate(strobes):
@@ -97,7 +105,8 @@ def main():
         # the decision is read 10 ns after the strobe, while the latch holds it
         qh = at(times, data["qh"], t + 10e-9) > avdd / 2
         ql = at(times, data["ql"], t + 10e-9) > avdd / 2
-        d = 1 if qh else (-1 if ql else 0)
+        # qh is high above +Vref/4 and ql high above -Vref/4
+        d = 1 if qh else (0 if ql else -1)
         v = at(times, vd, t)
         amplifying = (7, 2) <= (cycle, phase) <= (11, 2)
         print(f" {index:5d} {t * 1e9:8.1f}  {cycle:5d}.{phase}    {v:+8.4f}   "

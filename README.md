@@ -21,36 +21,32 @@ and rppd resistors (spice/). The conversion control is synthesisable SystemVeril
 
 ## Results
 
-The table below is from the CI run of a clean clone of commit 92e5d81, recorded in runs/signoff_table.md,
-before the repairs of the strobe timing, the OTA's cascode bias and the benches' surroundings. It is kept
-because no full `signoff run` of the repaired converter has finished yet. Figures of the repaired blocks come
-from single `signoff sim` runs on the schematic and are listed after the table. Every analog figure comes from
-the schematic, because no layout is drawn yet. A row that is not met, or not built, is listed in
-signoff/pending with its reason.
+The table below is from the CI run of a clean clone of commit d17f882 (`bash .ci/run`), whose full table is
+recorded in runs/signoff_table.md. Every analog figure comes from the schematic, because no layout is drawn
+yet. Every row that is built was met except the skew of the summing switches, which is listed in
+signoff/pending with the rows that are not built yet.
 
-| Row | Limit | Value | Unit | Corner | From | Status |
-|---|---|---|---|---|---|---|
-| conversion_typical | at most 1 | 0.4784 | LSB | tt vin=-0.5107 | schematic | met |
-| power | at most 6 | 3.6574 | mW | tt vin=0.1289 | schematic | met |
-| phase_margin | at least 60 | 91.298 | deg | ff_cold | schematic | met |
-| cm_phase_margin | at least 45 | 88.243 | deg | ff_cold | schematic | met |
-| comparator_offset | at most 80 | 33.25 | mV | ss_cold sample 20 | schematic | met |
-| logic_bench | at most 0 | 0 | failures | tt | RTL | met |
-| logic_reset | at most 0 | 0 | outputs | tt | RTL | met |
+| Row | Limit | Worst | Unit | Where | From |
+|---|---|---|---|---|---|
+| conversion_typical | at most 1 | 0.858 | LSB | tt vin=0.9548 | schematic |
+| conversion_corners | at most 2 | 0.858 | LSB | tt vin=0.9548 | schematic |
+| power | at most 6 | 3.749 | mW | tt vin=0.1289 | schematic |
+| settling | at most 0.5 | 0.314 | mV | ss_hot | schematic |
+| gain_bank_a | at most 0.1 | 0.0695 | % | ff_cold | schematic |
+| gain_bank_b | at most 0.1 | 0.0672 | % | tt | schematic |
+| trim_codes | at most 0 | 0 | codes | tt, 25 C | schematic |
+| phase_margin | at least 60 | 84.4 | deg | ss_hot | schematic |
+| cm_phase_margin | at least 45 | 84.4 | deg | ss_cold | schematic |
+| ota_gain (stretch) | at least 80 | 80.26 | dB | ss_hot | schematic |
+| comparator_offset | at most 80 | 28.75 | mV | ff_cold sample 5 | schematic |
+| bias_startup | at most 5 | 0.822 | us | ss_hot | schematic |
+| logic_bench | at most 0 | 0 | failures | | RTL |
+| logic_reset | at most 0 | 0 | outputs | | RTL |
+| clock_sum_top_skew | at most 0.1 | 0.393 | ns | ss_hot | schematic, pending |
 
-Single runs of the repaired schematic (`signoff sim signoff/rajca.toml BENCH`):
-
-| Bench | Corner | Figure |
-|---|---|---|
-| ota_loop | tt, ss_cold, ss_hot, ff_cold | pm_deg 88.5 to 95.7, cm_pm_deg 84.5 to 86.5, swing_gain_db 76.7 to 79.6 |
-| clock_gen | tt, ss_cold, ss_hot, ff_cold | gap 2.37 to 3.35 ns, early edge 1.26 to 1.84 ns, strobe 0.25 to 0.41 ns after the early edge and 0.73 to 0.83 ns before the main edge, hold 2.89 ns at ff_cold |
-| bias_startup | tt, ss_cold, ss_hot, ff_cold | 0.77 to 0.82 us, live current 7.5 to 11.2 uA |
-| mdac_settle | tt | err_mv 0.033, step_v 1.9988 |
-| trim_search | tt, 25 C | best codes 7 and 7, held 7 and 7 (with the equal-depth summing drive) |
-| adc_dc | tt | vin = -0.9613 V converts to 20 (0.19 LSB); vin = 0.5009 V converted to 768 with the equal-depth summing drive, not yet run with the drive kept |
-
-conversion_corners and the MDAC rows at the slow and fast corners have not been rerun on the repaired
-circuit as a whole. The crossings in runs/crossings.txt are from the earlier blocks.
+The run took 2490 s of wall time and 237.6 CPU-minutes on 8 cores. The strobe trace of one conversion at tt
+(runs/strobe_trace_tt.txt, made by scripts/strobe_trace.py) shows the decision of each phase beside the
+residue it was taken on.
 
 ## Operation
 

@@ -65,3 +65,15 @@ So with both early-edge switches opening together, the held trim codes (chosen o
 From the early edge to the strobe the output still moves by about 3.5% of the residue (17.5 mV on the 0.5 V transfer residue, strobe_shift_mv in adc_dc). The move starts with the strobe itself: the comparators' input pairs kick an OTA output that has no feedback after the early edge. It shifts the thresholds to about +-0.259 V, which the redundancy corrects for D1 to D8, and for D9 it is worth about 0.02 LSB at the input.
 
 The comparator's 4 ns decision budget at 1 mV is longer than the 3.1 to 4.1 ns from the strobe to the next phase's dac term. The comparators as drawn decide 1 mV in 1.15 to 2.39 ns (comp_delay), which leaves about 1.7 ns or more at every corner; clock_decision_before_dac itself is measured at 100 mV past the thresholds, where the decision takes 0.91 to 1.77 ns.
+
+## Second attempt at the equal-depth summing drive
+
+After the OTA's input pair was widened and the MDAC benches moved onto the real clock path, b_sum was again given the gate depth of a_top (the switch_ctrl of 912ee57), on top of d17f882. The clock path then met every clock_gen row at the four corners with the skew at 0.001 to 0.010 ns, and every switch_ctrl row. trim_search at tt and 25 C chose 7 and 7 (bank A 0.033%, bank B 0.081% from two), and mdac_gain with 7 and 7 gave at most 0.050% for bank A and 0.086% for bank B over the four corners. The whole converter at tt with 7 and 7 still put the ends of the range past the rounding point:
+
+| vin (V) | err_lsb, equal depth, trim 7 and 7 | err_lsb, earlier drive, trim 8 and 7 (CI of d17f882) |
+|---|---|---|
+| -0.9613 | 1.19 | 0.19 |
+| 0.9548 | 0.86 | 0.86 |
+| 0.5009 | 0.46 | 0.46 |
+
+All runs are `signoff sim signoff/rajca.toml` on the schematic. So with the summing switches and the top plates opening together, the trim that mdac_gain finds best moves the negative end of the range past the rounding point, as in the first attempt. The difference between the two benches is not explained yet. The next step is to compare the residue that the sampling bank holds after its top plate opens with the output that mdac_gain reads, in one run of each.
