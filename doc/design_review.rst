@@ -133,6 +133,29 @@ limit was eased. The last column names the bench, row or run that covers the fin
        installs what apt serves. b_sum at the gate depth of a_top lost 0.15% of the first residue and moved
        vin = -0.9613 V to code 21 at tt, so the earlier drive stays and the skew row is pending.
      - the clock_sum_top_skew row that clock_gen prints, pending
+   * - RV-8
+     - A full-scale residue step settled to 0.508 mV at ss_cold and 0.659 mV at ss_hot in 70 ns, against
+       0.5 mV. The settling was linear, with a time constant of 8.1 ns at ss_hot.
+     - serious
+     - The OTA's input pair is 99 um wide instead of 66 um at the same tail current, which raises its gm with
+       the phase margin still 84 degrees or more. A larger tail (attempt 2) was dropped.
+     - the settling, phase_margin and trim_codes rows at every corner (0.314 mV at ss_hot in the CI of d17f882)
+   * - RV-9
+     - With the held trim 8 and 7, the ff_cold runs of mdac_gain and mdac_settle and two ff_cold conversions
+       stopped with a collapsed time step, so gain_bank_a, gain_bank_b, settling and conversion_corners were
+       left unjudged and the planted trim fault could catch nothing.
+     - serious
+     - adc_dc, mdac_gain and mdac_settle limit the time step to 0.5 ns, and trim_search no longer reruns a
+       stopped code with a deck of its own.
+     - every run of those rows at the four corners in the CI of d17f882, and the trim_bit_order fault
+   * - RV-10
+     - At the hot crossings with the fast resistor corner the bias's live current reaches 14.8 to 15.75 uA,
+       above the 14 uA of bias_live_current.
+     - minor
+     - Not fixed. The converter meets its rows there (settling, phase margin and 16 conversions within
+       0.48 LSB), and a lower typical current would cost settling margin at ss_hot.
+     - make crossings and make crossings-converter, recorded in runs/, and the crossings entry of
+       signoff/pending
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be

@@ -44,7 +44,11 @@ signoff/pending with the rows that are not built yet.
 | logic_reset | at most 0 | 0 | outputs | | RTL |
 | clock_sum_top_skew | at most 0.1 | 0.393 | ns | ss_hot | schematic, pending |
 
-The run took 2490 s of wall time and 237.6 CPU-minutes on 8 cores. The strobe trace of one conversion at tt
+The run took 2490 s of wall time and 237.6 CPU-minutes on 8 cores. Outside CI, `make crossings` and
+`make crossings-converter` (runs/crossings.txt, runs/crossings_converter.txt) repeat the block benches at six
+crossings of the supply, temperature and process ranges and convert the eight inputs of conversion_corners at
+ff_hot_low and ss_hot_fast_rc, all within 0.48 LSB. `make trim-mismatch` (runs/trim_mismatch.txt) finds the
+best trim code of each bank for 30 mismatch samples at tt. The strobe trace of one conversion at tt
 (runs/strobe_trace_tt.txt, made by scripts/strobe_trace.py) shows the decision of each phase beside the
 residue it was taken on.
 
