@@ -5,7 +5,7 @@ VIN ?= 0.1289
 RTL := rtl/rajca_ctrl.sv rtl/rajca_ctrl_cosim.sv
 COSIM := build/rtl/rajca_ctrl_cosim.so
 
-.PHONY: all rtl convert test logic signoff crossings crossings-converter gate-lengths trim-mismatch clean
+.PHONY: all rtl convert test logic signoff crossings crossings-converter gate-lengths trim-mismatch layout clean
 
 all: rtl
 
@@ -36,6 +36,13 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# drawn cells of the MDAC core, one gds each; the kit's pcells are cached in build/pcells
+LAYOUT_CELLS := ota cmfb mdac_bank
+
+layout:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	for cell in $(LAYOUT_CELLS); do python3 layout/mdac_core.py $$cell build/gds/$$cell.gds || exit 1; done
 
 gate-lengths:
 	python3 scripts/gate_lengths.py rajca

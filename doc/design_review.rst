@@ -156,6 +156,12 @@ limit was eased. The last column names the bench, row or run that covers the fin
        0.48 LSB), and a lower typical current would cost settling margin at ss_hot.
      - make crossings and make crossings-converter, recorded in runs/, and the crossings entry of
        signoff/pending
+   * - RV-11
+     - The least capacitor unit, 1.14 x 1.14 um, is 1.2996 um2, under the kit's minimum MIM area of 1.30 um2,
+       so the bank cannot pass DRC as sized.
+     - serious
+     - Not made yet: a 1.14 x 1.15 um unit, with the held trim codes chosen again on the drawn core.
+     - the KLayout DRC of mdac_bank (MIM.f, 84 units) and the mdac_core_layout entry of signoff/pending
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be

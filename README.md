@@ -52,6 +52,15 @@ best trim code of each bank for 30 mismatch samples at tt. The strobe trace of o
 (runs/strobe_trace_tt.txt, made by scripts/strobe_trace.py) shows the decision of each phase beside the
 residue it was taken on.
 
+## Layout
+
+The MDAC core is being drawn by one gdstk script, layout/mdac_core.py, which places the kit's own PCells
+and draws every wire (`make layout` writes build/gds/CELL.gds). The OTA (30,921 um2), the CMFB (2,543 um2)
+and one capacitor bank (34,337 um2) are drawn. Each matches its schematic in signoff's LVS, and the OTA and
+the CMFB are clean in the kit's KLayout DRC. The bank has one rule left, the minimum MIM area of its
+1.14 x 1.14 um least unit. The idle switches, the core's assembly and its extraction are not drawn yet, so
+every analog figure above comes from the schematic.
+
 ## Operation
 
 A conversion takes 12 CLK cycles at 6 MHz. Bank A tracks the input for seven cycles and then passes the
