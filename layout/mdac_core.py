@@ -9,6 +9,9 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 PCELL_DIR = ROOT / "build" / "pcells"
 
+sys.path.insert(0, str(ROOT / "scripts"))
+from gate_lengths import parse_value, read_subckts
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -76,14 +79,6 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
-def micron(text):
-    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-    text = text.strip().lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text) * 1e6
-
-
 def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
                              layer=layer[0], datatype=layer[1]))
@@ -127,32 +122,18 @@ def tap(cell, x0, x1, y0, well):
 
 
 def read_subckt(path, name):
-    lines = []
-    for raw in open(path):
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
+    subckt = read_subckts([path])[name]
+    devices = {}
+    for words in subckt["body"]:
+        if not words[0].lower().startswith("x"):
             continue
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    ports, devices, inside = [], {}, False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-            if inside:
-                ports = words[2:]
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower().startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            sizes = dict(word.split("=") for word in words[1:] if "=" in word)
-            terminals = ("d", "g", "s", "b") if "ng" in sizes else ("plus", "minus")
-            devices[words[0]] = dict(zip(terminals, nodes[:-1]), model=nodes[-1], w=micron(sizes["w"]),
-                                     l=micron(sizes["l"]), ng=int(sizes.get("ng", 1)))
-    return ports, devices
+        nodes = [word for word in words[1:] if "=" not in word]
+        sizes = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        terminals = ("d", "g", "s", "b") if "ng" in sizes else ("plus", "minus")
+        devices[words[0]] = dict(zip(terminals, nodes[:-1]), model=nodes[-1],
+                                 w=round(parse_value(sizes["w"], {}) * 1e6, 6),
+                                 l=round(parse_value(sizes["l"], {}) * 1e6, 6), ng=int(sizes.get("ng", 1)))
+    return subckt["ports"], devices
 
 
 class PCells:

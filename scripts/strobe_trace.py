@@ -17,9 +17,7 @@ import sys
 from pathlib import Path
 
 TCLK = 166.667e-9
-T_CLK0 = 10e-9 + 0.5e-9  # mid-swing of the first CLK rise
 VREF = 1.0
-THRESHOLD = VREF / 4
 SAVE = "save xadc.outp xadc.outn xadc.vcm xadc.idle xadc.strobe xadc.qh xadc.ql dvalid inp_src inn_src xadc.a_top xadc.a_in\n"
 COLUMNS = ["outp", "outn", "vcm", "idle", "strobe", "qh", "ql", "dvalid", "inp", "inn", "a_top", "a_in"]
 WRITE = ("wrdata trace.txt v(xadc.outp) v(xadc.outn) v(xadc.vcm) v(xadc.idle) v(xadc.strobe)"
