@@ -327,9 +327,9 @@ def draw_ota(library, pcells):
 
 # capacitor arrays
 
-BIG = {"w": 10.35, "pitch_x": 13.0, "pitch_y": 16.6, "stub": 1.0, "stub_top": 5.0, "tab": 0.5,
+BIG = {"w": 10.35, "l": 10.35, "pitch_x": 13.0, "pitch_y": 16.6, "stub": 1.0, "stub_top": 5.0, "tab": 0.5,
        "bus_top": -1.6, "bus_bottom": -3.6, "bottom_buses": [-3.7, -4.7], "bottom_width": 0.6}
-LEAST = {"w": 1.14, "pitch_x": 3.4, "pitch_y": 9.8, "stub": 0.82, "stub_top": 1.2, "tab": 0.3,
+LEAST = {"w": 1.14, "l": 1.15, "pitch_x": 3.4, "pitch_y": 9.8, "stub": 0.82, "stub_top": 1.2, "tab": 0.3,
          "bus_top": -1.75, "bus_bottom": -3.75,
          "bottom_buses": [-4.2, -5.0, -5.8, -6.6, -7.4], "bottom_width": 0.5}
 
@@ -354,7 +354,7 @@ def unit_net(side, code):
 
 def draw_array(cell, pcells, spec, rows, x0, y0, trunk_x, tracks, track_x):
     w = spec["w"]
-    unit = pcells.cell("cmim", w=f"{w}u", l=f"{w}u")
+    unit = pcells.cell("cmim", w=f"{w}u", l=f"{spec['l']}u")
     columns = len(rows[0][1]) + 2
     centre = w / 2
     plate = 0.6
@@ -370,11 +370,11 @@ def draw_array(cell, pcells, spec, rows, x0, y0, trunk_x, tracks, track_x):
         box(cell, TOP_METAL1, xc - spec["stub"], y + spec["stub_top"], xc + spec["stub"], y + spec["bus_bottom"])
         reach = y + spec["bus_bottom"] + 0.5
         if column in (0, columns - 1) and row > 0:
-            reach = y - spec["pitch_y"] + w + plate
+            reach = y - spec["pitch_y"] + spec["l"] + plate
         box(cell, METAL5, xc - 0.4, y - plate, xc + 0.4, reach)
         square(cell, TOP_VIA1, xc, y + (spec["bus_top"] + spec["bus_bottom"]) / 2, 0.42)
         if row in (0, len(rows) + 1) and column < columns - 1:
-            box(cell, METAL5, x + w + plate, y, x + spec["pitch_x"] - plate, y + w)
+            box(cell, METAL5, x + w + plate, y, x + spec["pitch_x"] - plate, y + spec["l"])
 
     # shorted ring of dummies
     for row in range(len(rows) + 2):

@@ -11,14 +11,14 @@ xcsp5 topp bsp cap_cmim w=10.35u l=10.35u ; Cs unit, eight make 1.3 pF
 xcsp6 topp bsp cap_cmim w=10.35u l=10.35u ; Cs unit, eight make 1.3 pF
 xcsp7 topp bsp cap_cmim w=10.35u l=10.35u ; Cs unit, eight make 1.3 pF
 xcsp8 topp bsp cap_cmim w=10.35u l=10.35u ; Cs unit, eight make 1.3 pF
-xcxp1 topp bsp cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxp2 topp bsp cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxp3 topp bsp cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxp4 topp bsp cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxp5 topp bsp cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxp6 topp bsp cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxp7 topp bsp cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxp8 topp bsp cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
+xcxp1 topp bsp cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxp2 topp bsp cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxp3 topp bsp cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxp4 topp bsp cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxp5 topp bsp cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxp6 topp bsp cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxp7 topp bsp cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxp8 topp bsp cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
 xcfp1 topp bfp cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
 xcfp2 topp bfp cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
 xcfp3 topp bfp cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
@@ -27,21 +27,21 @@ xcfp5 topp bfp cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
 xcfp6 topp bfp cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
 xcfp7 topp bfp cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
 xcfp8 topp bfp cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
-xct0p1 topp tb0p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct1p1 topp tb1p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct1p2 topp tb1p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct2p1 topp tb2p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct2p2 topp tb2p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct2p3 topp tb2p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct2p4 topp tb2p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3p1 topp tb3p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3p2 topp tb3p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3p3 topp tb3p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3p4 topp tb3p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3p5 topp tb3p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3p6 topp tb3p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3p7 topp tb3p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3p8 topp tb3p cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
+xct0p1 topp tb0p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct1p1 topp tb1p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct1p2 topp tb1p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct2p1 topp tb2p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct2p2 topp tb2p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct2p3 topp tb2p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct2p4 topp tb2p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3p1 topp tb3p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3p2 topp tb3p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3p3 topp tb3p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3p4 topp tb3p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3p5 topp tb3p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3p6 topp tb3p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3p7 topp tb3p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3p8 topp tb3p cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
 
 * switches, p side
 xmn_in_sp bsp in inp vss sg13_hv_nmos w=10u l=0.6u ng=2 ; 800 ohm worst at ss_cold, sampling path
@@ -90,14 +90,14 @@ xcsn5 topn bsn cap_cmim w=10.35u l=10.35u ; Cs unit, eight make 1.3 pF
 xcsn6 topn bsn cap_cmim w=10.35u l=10.35u ; Cs unit, eight make 1.3 pF
 xcsn7 topn bsn cap_cmim w=10.35u l=10.35u ; Cs unit, eight make 1.3 pF
 xcsn8 topn bsn cap_cmim w=10.35u l=10.35u ; Cs unit, eight make 1.3 pF
-xcxn1 topn bsn cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxn2 topn bsn cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxn3 topn bsn cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxn4 topn bsn cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxn5 topn bsn cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxn6 topn bsn cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxn7 topn bsn cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
-xcxn8 topn bsn cap_cmim w=1.14u l=1.14u ; least unit, eight with Cs so code 8 gives two
+xcxn1 topn bsn cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxn2 topn bsn cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxn3 topn bsn cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxn4 topn bsn cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxn5 topn bsn cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxn6 topn bsn cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxn7 topn bsn cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
+xcxn8 topn bsn cap_cmim w=1.14u l=1.15u ; least unit, 1.311 um2 over the 1.30 MIM minimum; eight with Cs so code 8 gives two
 xcfn1 topn bfn cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
 xcfn2 topn bfn cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
 xcfn3 topn bfn cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
@@ -106,21 +106,21 @@ xcfn5 topn bfn cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
 xcfn6 topn bfn cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
 xcfn7 topn bfn cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
 xcfn8 topn bfn cap_cmim w=10.35u l=10.35u ; Cf unit, eight make 1.3 pF
-xct0n1 topn tb0n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct1n1 topn tb1n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct1n2 topn tb1n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct2n1 topn tb2n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct2n2 topn tb2n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct2n3 topn tb2n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct2n4 topn tb2n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3n1 topn tb3n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3n2 topn tb3n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3n3 topn tb3n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3n4 topn tb3n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3n5 topn tb3n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3n6 topn tb3n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3n7 topn tb3n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
-xct3n8 topn tb3n cap_cmim w=1.14u l=1.14u ; least unit, 0.08 % of gain
+xct0n1 topn tb0n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct1n1 topn tb1n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct1n2 topn tb1n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct2n1 topn tb2n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct2n2 topn tb2n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct2n3 topn tb2n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct2n4 topn tb2n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3n1 topn tb3n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3n2 topn tb3n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3n3 topn tb3n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3n4 topn tb3n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3n5 topn tb3n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3n6 topn tb3n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3n7 topn tb3n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
+xct3n8 topn tb3n cap_cmim w=1.14u l=1.15u ; least unit, 0.08 % of gain
 
 * switches, n side
 xmn_in_sn bsn in inn vss sg13_hv_nmos w=10u l=0.6u ng=2 ; 800 ohm worst at ss_cold, sampling path
