@@ -329,7 +329,7 @@ def draw_ota(library, pcells):
 
 BIG = {"w": 10.35, "l": 10.35, "pitch_x": 13.0, "pitch_y": 16.6, "stub": 1.0, "stub_top": 5.0, "tab": 0.5,
        "bus_top": -1.6, "bus_bottom": -3.6, "bottom_buses": [-3.7, -4.7], "bottom_width": 0.6}
-LEAST = {"w": 1.14, "l": 1.15, "pitch_x": 3.4, "pitch_y": 9.8, "stub": 0.82, "stub_top": 1.2, "tab": 0.3,
+LEAST = {"w": 1.14, "l": 1.15, "pitch_x": 3.4, "pitch_y": 9.8, "stub": 0.82, "stub_top": 1.205, "tab": 0.3,
          "bus_top": -1.75, "bus_bottom": -3.75,
          "bottom_buses": [-4.2, -5.0, -5.8, -6.6, -7.4], "bottom_width": 0.5}
 
