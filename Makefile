@@ -38,7 +38,7 @@ clean:
 	rm -rf build
 
 # drawn cells of the MDAC core, one gds each; the kit's pcells are cached in build/pcells
-LAYOUT_CELLS := ota cmfb mdac_bank
+LAYOUT_CELLS := ota cmfb mdac_bank mdac_core
 
 layout:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import subprocess
 import sys
@@ -125,7 +126,7 @@ def read_subckt(path, name):
     subckt = read_subckts([path])[name]
     devices = {}
     for words in subckt["body"]:
-        if not words[0].lower().startswith("x"):
+        if not words[0].lower().startswith("x") or not any(word.lower().startswith("w=") for word in words):
             continue
         nodes = [word for word in words[1:] if "=" not in word]
         sizes = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
@@ -697,13 +698,310 @@ def draw_cmfb(library, pcells):
     return top
 
 
+# core floorplan
+
+GAP = 18.0
+BANK_Y = 38.5
+CMFB_X = 99.0
+JOG_Y = 2.0
+EDGE = 8.0
+IDLE_TRACKS = ["vss", "avdd", "vcm", "outp", "outn", "sumn", "sump"]
+
+# vertical lines in the opening between the banks, the sum lines innermost
+RISERS = {"sumn": -2.6, "sump": 2.6, "outn": -5.4, "outp": 5.4, "vss": -7.4, "vrefp": -9.4, "vrefn": -10.8,
+          "inp": -12.2, "inn": -13.6, "avdd": 8.0, "vcm": 10.8, "vss_cmfb": 12.2, "ibias": -20.0,
+          "idle": -1.4, "idle_b": 1.4}
+
+# channel between the amplifier and the banks, one metal5 level a line. Each output has a supply
+# line 1 um below it and nothing as close above, so that both see the same neighbours.
+LEVELS = {"avdd": 3.0, "outn": 4.0, "vss": 6.3, "vcm": 9.3, "cmc": 10.3, "vcmref": 11.3, "p1": 13.3, "p1_b": 14.3,
+          "p2": 15.3, "p2_b": 16.3, "vrefp": 4.0, "vrefn": 5.0, "inp": 6.0, "inn": 7.0, "ibias": 8.0}
+
+
+def port_box(cell, name):
+    text = next(item for item in cell.labels if item.text == name)
+    x, y = text.origin
+    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (text.layer, 0)]
+    inside = [b for b in boxes if b[0][0] <= x <= b[1][0] and b[0][1] <= y <= b[1][1]]
+    (x0, y0), (x1, y1) = max(inside, key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    return x0, y0, x1, y1
+
+
+def wire(cell, layer, x0, y0, x1, y1):
+    half = TRACK_WIDTH / 2
+    box(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def riser(cell, x, y0, y1, down=(), up=()):
+    wire(cell, METAL4, x, y0, x, y1)
+    for y in down:
+        square(cell, VIA3, x, y, VIA)
+    for y in up:
+        square(cell, VIA4, x, y, VIA)
+
+
+def tie_down(cell, x, y):
+    via1(cell, x, y)
+    for layer in (METAL2, METAL3):
+        square(cell, layer, x, y, TRACK_WIDTH)
+    square(cell, VIA2, x, y, VIA)
+    square(cell, VIA3, x, y, VIA)
+
+
+def instance_nets(body, name, ports):
+    words = next(w for w in body if w[0].lower() == name)
+    return dict(zip(ports, words[1:-1]))
+
+
+def idle_row(pcells, devices, track_y, gate_y, landings):
+    row = gdstk.Cell("idle_row")
+    nmos = [devices[f"xmn_idle_{name}"] for name in ("sn", "o", "sp")]
+    pmos = [devices[f"xmp_idle_{name}"] for name in ("sn", "o", "sp")]
+    width = sum(pcells.get(s["model"], s["w"], s["l"], s["ng"]).width + UNIT_GAP for s in nmos + pmos)
+    x = nmos_start = snap(-(width - 2 * UNIT_GAP + 3.0) / 2)
+    for spec in nmos:
+        x += draw_switch(row, pcells, spec, x, track_y, gate_y) + UNIT_GAP
+    nmos_end = x - UNIT_GAP
+    x += 3.0
+    pmos_start = x
+    for spec in pmos:
+        x += draw_switch(row, pcells, spec, x, track_y, gate_y) + UNIT_GAP
+    pmos_end = x - UNIT_GAP
+    tallest = max(s["w"] / s["ng"] for s in nmos + pmos)
+    box(row, THICK_OXIDE, nmos_start - 0.4, -0.6, nmos_end + 0.4, tallest + 0.6)
+    box(row, THICK_OXIDE, pmos_start - 0.62, -0.62, pmos_end + 0.62, tallest + 0.62)
+    box(row, PSD, pmos_start - 0.18, -0.4, pmos_end + 0.18, tallest + 0.4)
+
+    # taps, each tied to its own track
+    tap_y = tallest + 1.0
+    tap(row, nmos_start - 3.0, nmos_end, tap_y, False)
+    tap(row, pmos_start, pmos_end + 2.0, tap_y, True)
+    box(row, NWELL, pmos_start - 0.9, -0.9, pmos_end + 2.9, tap_y + TAP_HEIGHT + 0.9)
+    for net, tie_x in (("vss", nmos_start - 2.0), ("avdd", pmos_end + 1.2)):
+        via1(row, tie_x, tap_y + TAP_HEIGHT / 2)
+        box(row, METAL2, tie_x - 0.45, tap_y + 0.275, tie_x + 0.45, track_y[net] + 0.225)
+        via2(row, tie_x, track_y[net])
+
+    # each track from its riser to its last column
+    spans = {}
+    cuts = [p.bounding_box() for p in row.polygons if (p.layer, p.datatype) == VIA2]
+    for net, y in track_y.items():
+        xs = [(a[0] + b[0]) / 2 for a, b in cuts if abs((a[1] + b[1]) / 2 - y) < 0.01] + [landings[net]]
+        spans[net] = (min(xs) - 0.35, max(xs) + 0.35)
+        box(row, METAL3, spans[net][0], y - TRACK_WIDTH / 2, spans[net][1], y + TRACK_WIDTH / 2)
+    for net, y in gate_y.items():
+        box(row, METAL3, nmos_start - 0.5, y - TRACK_WIDTH / 2, pmos_end + 0.5, y + TRACK_WIDTH / 2)
+    return row, spans
+
+
+def place_flipped(cell, row, y0):
+    # the row is drawn as a bank switch row and flipped, so that its gates face away from the sum lines
+    for polygon in row.polygons:
+        cell.add(polygon.copy().mirror((0, 0), (1, 0)).translate(0, y0))
+    for reference in row.references:
+        x, y = reference.origin
+        cell.add(gdstk.Reference(reference.cell, (x, snap(y0 - y)), x_reflection=True))
+
+
+def draw_core(library, pcells):
+    ota = draw_ota(library, pcells)
+    cmfb = draw_cmfb(library, pcells)
+    bank = draw_bank(library, pcells)
+    top = gdstk.Cell("mdac_core")
+    library.add(top)
+    subckts = read_subckts([ROOT / "spice" / "mdac_core.sp"])
+    body = subckts["mdac_core"]["body"]
+    _, devices = read_subckt(ROOT / "spice" / "mdac_core.sp", "mdac_core")
+    bank_ports, _ = read_subckt(ROOT / "spice" / "mdac_bank.sp", "mdac_bank")
+    nets_a = instance_nets(body, "xbanka", bank_ports)
+    nets_b = instance_nets(body, "xbankb", bank_ports)
+
+    # amplifier turned so that its trunk column faces the banks, inputs on the axis
+    inp_box = port_box(ota, "inp")
+    ota_x = -inp_box[3]
+    top.add(gdstk.Reference(ota, (ota_x, 0), rotation=-math.pi / 2))
+
+    def ota_trunk(net):
+        x0, y0, x1, y1 = port_box(ota, net)
+        return ota_x + y0, ota_x + y1, -(x0 + x1) / 2
+
+    # cmfb turned over, its trunks reached from the channel
+    top.add(gdstk.Reference(cmfb, (CMFB_X, 0), rotation=math.pi))
+
+    def cmfb_end(net):
+        x0, y0, x1, y1 = port_box(cmfb, net)
+        return CMFB_X - (x0 + x1) / 2, -y0 - 0.4
+
+    # banks mirrored about the axis, channels down
+    _, (bank_end, bank_top) = bank.bounding_box()
+    top.add(gdstk.Reference(bank, (-GAP, BANK_Y), rotation=math.pi, x_reflection=True))
+    top.add(gdstk.Reference(bank, (GAP, BANK_Y)))
+    track = {name: BANK_Y + next(t.origin[1] for t in bank.labels if t.text == name) for name in bank_ports
+             if name != "avdd"}
+    left_edge = -GAP - bank_end - EDGE
+    right_edge = GAP + bank_end + EDGE
+    tie_x = bank_end + 1.5
+    supply_x = bank_end + 4.1
+
+    # outp detours to the right to reach the banks as far as outn does
+    sumn_y, sump_y = ota_trunk("inp")[2], ota_trunk("inn")[2]
+    outp_y, outn_y = ota_trunk("outp")[2], ota_trunk("outn")[2]
+    outp_detour = RISERS["outp"] + (track["outn"] - track["outp"]) + (outp_y - outn_y)
+    landings = {net: RISERS[net] for net in IDLE_TRACKS}
+    landings["outp"] = outp_detour
+
+    # idle tracks placed for equal p and n lengths, taken from a first drawing of the row
+    gates = {"idle": -2.0, "idle_b": -2.8}
+    _, spans = idle_row(pcells, devices, {net: 13.5 + 2 * k for k, net in enumerate(IDLE_TRACKS)}, gates, landings)
+    length = {net: b - a for net, (a, b) in spans.items()}
+    idle_y = {"outp": track["sumn"] + 1.0}
+    idle_y["vss"] = idle_y["outp"] + TRACK_PITCH
+    idle_y["avdd"] = idle_y["vss"] + TRACK_PITCH
+    idle_y["outn"] = idle_y["outp"] + track["outn"] - track["outp"] + length["outp"] - length["outn"]
+    # sum tracks next to the switches for short columns, vcm midway between them
+    idle_y["sump"] = idle_y["outn"] + 2 * TRACK_PITCH
+    idle_y["sumn"] = idle_y["sump"] + sumn_y - sump_y + length["sump"] - length["sumn"]
+    idle_y["vcm"] = (idle_y["sump"] + idle_y["sumn"]) / 2
+    if idle_y["outn"] < idle_y["avdd"] + TRACK_PITCH or idle_y["sumn"] < idle_y["sump"] + 2 * TRACK_PITCH:
+        raise SystemExit("idle tracks overlap")
+    idle_top = max(idle_y.values()) + 13.5
+    local = {net: snap(idle_top - y) for net, y in idle_y.items()}
+    row, _ = idle_row(pcells, devices, local, gates, landings)
+    place_flipped(top, row, idle_top)
+
+    # junction stubs between the banks
+    for name, y in track.items():
+        if y < BANK_Y or name not in nets_a:
+            continue
+        if name in ("sump", "sumn"):
+            # the summing junction crosses on metal5, clear of the neighbouring tracks
+            inner = GAP - 0.8
+            for sign in (-1, 1):
+                box(top, METAL3, sign * (GAP + 0.5), y - TRACK_WIDTH / 2, sign * (inner - 0.25), y + TRACK_WIDTH / 2)
+                square(top, METAL4, sign * inner, y, TRACK_WIDTH)
+                square(top, VIA3, sign * inner, y, VIA)
+                square(top, VIA4, sign * inner, y, VIA)
+            wire(top, METAL5, -inner, y, inner, y)
+        elif nets_a[name] == nets_b[name]:
+            box(top, METAL3, -GAP - 0.5, y - TRACK_WIDTH / 2, GAP + 0.5, y + TRACK_WIDTH / 2)
+            if name not in ("vrefp", "vrefn"):
+                label(top, name, -GAP + 1.0, y)
+        else:
+            box(top, METAL3, -GAP - 0.5, y - TRACK_WIDTH / 2, RISERS[nets_a[name]] + 0.25, y + TRACK_WIDTH / 2)
+
+    # sum lines from the amplifier through the junction to the idle switches
+    for net, trunk_net in (("sumn", "inp"), ("sump", "inn")):
+        x0, x1, y = ota_trunk(trunk_net)
+        start = (x0 + x1) / 2
+        riser(top, start, y, JOG_Y, down=[y], up=[JOG_Y])
+        wire(top, METAL5, start, JOG_Y, RISERS[net], JOG_Y)
+        riser(top, RISERS[net], JOG_Y, idle_y[net], down=[idle_y[net]], up=[JOG_Y, track[net]])
+
+    # outputs, as long on p as on n to the banks, the cmfb and the idle switches
+    outp_x, _ = cmfb_end("outp")
+    outn_x, cmfb_y = cmfb_end("outn")
+    outp_level = snap(LEVELS["outn"] + ((outn_x - RISERS["outn"]) - (outp_x - RISERS["outp"]) + outp_y - outn_y) / 2)
+    jog_level = LEVELS["vcmref"] + 1.0
+    riser(top, RISERS["outn"], outn_y, idle_y["outn"], down=[outn_y, track["outn"], idle_y["outn"]],
+          up=[LEVELS["outn"]])
+    wire(top, METAL5, RISERS["outn"], LEVELS["outn"], outn_x, LEVELS["outn"])
+    riser(top, outn_x, cmfb_y, LEVELS["outn"], down=[cmfb_y], up=[LEVELS["outn"]])
+    riser(top, RISERS["outp"], outp_y, jog_level, down=[outp_y], up=[outp_level, jog_level])
+    wire(top, METAL5, RISERS["outp"], outp_level, outp_x, outp_level)
+    riser(top, outp_x, cmfb_y, outp_level, down=[cmfb_y], up=[outp_level])
+    wire(top, METAL5, RISERS["outp"], jog_level, outp_detour, jog_level)
+    riser(top, outp_detour, jog_level, idle_y["outp"], down=[track["outp"], idle_y["outp"]], up=[jog_level])
+
+    # avdd rail along the channel and up to the bank taps
+    y = ota_trunk("avdd")[2]
+    riser(top, RISERS["avdd"], y, idle_y["avdd"], down=[y, idle_y["avdd"]], up=[LEVELS["avdd"]])
+    x, y = cmfb_end("avdd")
+    riser(top, x, y, LEVELS["avdd"], down=[y], up=[LEVELS["avdd"]])
+    wire(top, METAL5, -GAP - supply_x, LEVELS["avdd"], GAP + supply_x, LEVELS["avdd"])
+    label(top, "avdd", left_edge + 2.0 + EDGE, LEVELS["avdd"], METAL5)
+    _, tap_y0, tap_x1, tap_y1 = port_box(bank, "avdd")
+    tap_y = BANK_Y + (tap_y0 + tap_y1) / 2
+    for sign in (-1, 1):
+        edge = GAP + tap_x1 - 0.5
+        box(top, METAL1, sign * edge, BANK_Y + tap_y0, sign * (GAP + supply_x + 0.3), BANK_Y + tap_y1)
+        tie_down(top, sign * (GAP + supply_x), tap_y)
+        riser(top, sign * (GAP + supply_x), LEVELS["avdd"], tap_y, up=[LEVELS["avdd"]])
+
+    y = ota_trunk("vss")[2]
+    riser(top, RISERS["vss"], y, idle_y["vss"], down=[y, track["vss"], idle_y["vss"]])
+    riser(top, RISERS["vss_cmfb"], LEVELS["vss"], track["vss"], down=[track["vss"]], up=[LEVELS["vss"]])
+    x, y = cmfb_end("vss")
+    wire(top, METAL5, RISERS["vss_cmfb"], LEVELS["vss"], x, LEVELS["vss"])
+    riser(top, x, y, LEVELS["vss"], down=[y], up=[LEVELS["vss"]])
+
+    # vcm from the junction, cmc and vcmref from the amplifier
+    riser(top, RISERS["vcm"], LEVELS["vcm"], idle_y["vcm"], down=[track["vcm"], idle_y["vcm"]], up=[LEVELS["vcm"]])
+    x, y = cmfb_end("vcm")
+    wire(top, METAL5, RISERS["vcm"], LEVELS["vcm"], x, LEVELS["vcm"])
+    riser(top, x, y, LEVELS["vcm"], down=[y], up=[LEVELS["vcm"]])
+    for net in ("cmc", "vcmref"):
+        # vcmref runs on past the cmc trunk and is taken at its end
+        x0, x1, y = ota_trunk(net)
+        start = x1 - 0.4 if net == "vcmref" else (x0 + x1) / 2
+        riser(top, start, y, LEVELS[net], down=[y], up=[LEVELS[net]])
+        x, end_y = cmfb_end(net)
+        wire(top, METAL5, start, LEVELS[net], x, LEVELS[net])
+        riser(top, x, end_y, LEVELS[net], down=[end_y], up=[LEVELS[net]])
+
+    # references, inputs and bias out to the left edge
+    for net in ("vrefp", "vrefn", "inp", "inn"):
+        riser(top, RISERS[net], LEVELS[net], track[net], down=[track[net]], up=[LEVELS[net]])
+        wire(top, METAL5, left_edge, LEVELS[net], RISERS[net], LEVELS[net])
+        label(top, net, left_edge + 0.5, LEVELS[net], METAL5)
+    y = ota_trunk("ibias")[2]
+    riser(top, RISERS["ibias"], y, LEVELS["ibias"], down=[y], up=[LEVELS["ibias"]])
+    wire(top, METAL5, left_edge, LEVELS["ibias"], RISERS["ibias"], LEVELS["ibias"])
+    label(top, "ibias", left_edge + 0.5, LEVELS["ibias"], METAL5)
+
+    # cmfb phases out to the right edge
+    for net in ("p1", "p1_b", "p2", "p2_b"):
+        x, y = cmfb_end(net)
+        riser(top, x, y, LEVELS[net], down=[y], up=[LEVELS[net]])
+        wire(top, METAL5, x, LEVELS[net], right_edge, LEVELS[net])
+        label(top, net, right_edge - 0.5, LEVELS[net], METAL5)
+
+    # idle gates up to the top edge
+    for net, y in (("idle", idle_top + 2.0), ("idle_b", idle_top + 2.8)):
+        riser(top, RISERS[net], y, BANK_Y + bank_top, down=[y])
+        label(top, net, RISERS[net], BANK_Y + bank_top - 0.5, METAL4)
+
+    # bank controls at the outer ends
+    for name, y in track.items():
+        if y > BANK_Y:
+            continue
+        for sign, nets in ((-1, nets_a), (1, nets_b)):
+            net = nets[name]
+            if net in ("vss", "avdd"):
+                continue
+            box(top, METAL3, sign * (GAP + bank_end - 0.5), y - TRACK_WIDTH / 2, sign * (GAP + bank_end + 1.0),
+                y + TRACK_WIDTH / 2)
+            label(top, net, sign * (GAP + bank_end + 0.6), y)
+
+    # bank b input switches held off, its inputs on vcm
+    tied = {name: net for name, net in nets_b.items() if net in ("vss", "avdd", "vcm") and net != name}
+    for name in list(tied) + ["vss", "vcm"]:
+        end = GAP + (supply_x if tied.get(name) == "avdd" else tie_x)
+        box(top, METAL3, GAP + bank_end - 0.5, track[name] - TRACK_WIDTH / 2, end + 0.25, track[name] + TRACK_WIDTH / 2)
+        if tied.get(name) == "avdd":
+            square(top, VIA3, end, track[name], VIA)
+    for net in ("vss", "vcm"):
+        ends = [track[name] for name, other in tied.items() if other == net] + [track[net]]
+        riser(top, GAP + tie_x, min(ends), max(ends), down=ends)
+    return top
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: mdac_core.py CELL OUT.gds")
     cell, out = sys.argv[1:]
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     pcells = PCells(library)
-    drawers = {"ota": draw_ota, "cmfb": draw_cmfb, "mdac_bank": draw_bank}
+    drawers = {"ota": draw_ota, "cmfb": draw_cmfb, "mdac_bank": draw_bank, "mdac_core": draw_core}
     if cell not in drawers:
         raise SystemExit(f"no drawing for {cell}; known: {', '.join(drawers)}")
     drawers[cell](library, pcells)
