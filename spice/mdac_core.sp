@@ -26,10 +26,4 @@ xmp_idle_sp sump idle_b vcm avdd sg13_hv_pmos w=20u l=0.5u ng=4 ; only gate load
 xmn_idle_sn sumn idle vcm vss sg13_hv_nmos w=10u l=0.6u ng=2 ; only gate load to hold
 xmp_idle_sn sumn idle_b vcm avdd sg13_hv_pmos w=20u l=0.5u ng=4 ; only gate load to hold
 
-* estimated wire loads: outputs run to both banks, cmfb and comparators
-cw_outp outp vss 50f
-cw_outn outn vss 50f
-cw_sump sump vss 20f
-cw_sumn sumn vss 20f
-
 .ends mdac_core
