@@ -5,7 +5,7 @@ VIN ?= 0.1289
 RTL := rtl/rajca_ctrl.sv rtl/rajca_ctrl_cosim.sv
 COSIM := build/rtl/rajca_ctrl_cosim.so
 
-.PHONY: all rtl convert test logic signoff crossings crossings-converter gate-lengths trim-mismatch layout clean
+.PHONY: all rtl convert test logic signoff crossings crossings-converter gate-lengths trim-mismatch layout extract clean
 
 all: rtl
 
@@ -31,18 +31,24 @@ test: rtl
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extract
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
 
-# drawn cells of the MDAC core, one gds each; the kit's pcells are cached in build/pcells
-LAYOUT_CELLS := ota cmfb mdac_bank mdac_core
+# the drawn MDAC core with its three cells; the kit's pcells are cached in build/pcells
+LAYOUT_CELLS := mdac_core
 
 layout:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 	for cell in $(LAYOUT_CELLS); do python3 layout/mdac_core.py $$cell build/gds/$$cell.gds || exit 1; done
+
+# the core's extraction with each transistor's fingers merged into one device,
+# which the benches simulate; signoff checks it against the schematic and magic
+extract: layout
+	signoff extract signoff/mdac_core.toml mdac_core
+	python3 scripts/merge_fingers.py build/extracted/mdac_core.spice build/extracted/mdac_core_merged.spice
 
 gate-lengths:
 	python3 scripts/gate_lengths.py rajca

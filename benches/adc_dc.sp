@@ -1,5 +1,4 @@
 Rajca whole converter, one DC input
-.include $ROOT/spice/mdac_core.sp
 .include $ROOT/spice/rajca.sp
 .include $ROOT/spice/trim_held.sp
 

@@ -1,4 +1,5 @@
 constant-gm bias start-up from a supply ramp, against its live current
+.include $ROOT/spice/ota.sp
 
 .param v0={vdd}
 vav avdd 0 pwl(0 {v0} 1u {vdd})

@@ -1,5 +1,4 @@
 mdac_gain: residue gain of both banks at the held trim codes, residues out to plus and minus 1 V
-.include $ROOT/spice/mdac_core.sp
 .include $ROOT/spice/trim_held.sp
 
 * clock schedule: bank A tracks from the operating point for six cycles, as

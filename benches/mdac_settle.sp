@@ -1,5 +1,4 @@
 mdac_settle: full-scale residue step of bank A, from -1 V to +1 V
-.include $ROOT/spice/mdac_core.sp
 .include $ROOT/spice/trim_held.sp
 
 * clock schedule: bank A tracks from the operating point for six cycles, as

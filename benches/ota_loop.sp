@@ -1,5 +1,8 @@
 ota_loop: differential and common-mode loop gain of the ota in the amplify and transfer phases, and its gain over the output swing
 
+.include $ROOT/spice/ota.sp
+.include $ROOT/spice/cmfb.sp
+.include $ROOT/spice/mdac_bank.sp
 .include $ROOT/spice/trim_held.sp
 .param mode=0
 .param on={vdd} off=0
@@ -17,6 +20,9 @@ xs1 loop vinj=1 iinj=0 sign=-1 swing=-0.5
 xs2 loop vinj=1 iinj=0 sign=-1 swing=0
 xs3 loop vinj=1 iinj=0 sign=-1 swing=0.5
 xs4 loop vinj=1 iinj=0 sign=-1 swing=1
+
+* the drawn core's extraction, for the ota gain in its own wiring
+xe extracted
 
 .subckt loop vinj=0 iinj=0 sign=1 swing=0
 
@@ -137,6 +143,74 @@ cw_qh qh 0 15f
 cw_ql ql 0 15f
 
 .ends loop
+
+.subckt extracted
+
+* supplies, reference, ladder and bias as in the loop copies
+vdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrefp_src vrefp_s 0 2.15
+rrefp vrefp_s vrefp 10
+vrefn_src vrefn_s 0 1.15
+rrefn vrefn_s vrefn 10
+xladder vrefp vrefn vcm vthp vthn 0 ref_ladder
+xbias ibias ibias2 avdd 0 bias
+xmload2 ibias2 ibias2 0 0 sg13_hv_nmos w=4u l=2u
+
+* bank A amplifies with D = 0 (mode 0) or transfers (mode 1), bank B samples the output
+va_on on 0 {on}
+va_off off 0 {off}
+va_cso a_cso 0 {mode*vdd}
+va_csob a_cso_b 0 {(1-mode)*vdd}
+va_dz a_dz 0 {(1-mode)*vdd}
+va_dzb a_dz_b 0 {mode*vdd}
+vta0 ta0 0 {vdd*(trim_a - 2*floor(trim_a/2))}
+vta1 ta1 0 {vdd*(floor(trim_a/2) - 2*floor(trim_a/4))}
+vta2 ta2 0 {vdd*(floor(trim_a/4) - 2*floor(trim_a/8))}
+vta3 ta3 0 {vdd*floor(trim_a/8)}
+vta0b ta0_b 0 {vdd - vdd*(trim_a - 2*floor(trim_a/2))}
+vta1b ta1_b 0 {vdd - vdd*(floor(trim_a/2) - 2*floor(trim_a/4))}
+vta2b ta2_b 0 {vdd - vdd*(floor(trim_a/4) - 2*floor(trim_a/8))}
+vta3b ta3_b 0 {vdd - vdd*floor(trim_a/8)}
+vtb0 tb0 0 {vdd*(trim_b - 2*floor(trim_b/2))}
+vtb1 tb1 0 {vdd*(floor(trim_b/2) - 2*floor(trim_b/4))}
+vtb2 tb2 0 {vdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
+vtb3 tb3 0 {vdd*floor(trim_b/8)}
+vtb0b tb0_b 0 {vdd - vdd*(trim_b - 2*floor(trim_b/2))}
+vtb1b tb1_b 0 {vdd - vdd*(floor(trim_b/2) - 2*floor(trim_b/4))}
+vtb2b tb2_b 0 {vdd - vdd*(floor(trim_b/4) - 2*floor(trim_b/8))}
+vtb3b tb3_b 0 {vdd - vdd*floor(trim_b/8)}
+xcore vcm vcm vrefp vrefn vcm ibias outp outn
++ off on off on a_cso a_cso_b on off on off off on a_dz a_dz_b off on
++ on off on off on off off on off on off on off on
++ off on on off off on
++ ta0 ta1 ta2 ta3 ta0_b ta1_b ta2_b ta3_b tb0 tb1 tb2 tb3 tb0_b tb1_b tb2_b tb3_b avdd 0 mdac_core
+
+* dc paths into the core's summing nodes and cmfb input, open above a few hertz;
+* the current injected into the summing nodes reaches the outputs through the ota alone
+lfp outp fbp 1g
+vfp fbp xcore.sump 0
+lfn outn fbn 1g
+vfn fbn xcore.sumn 0
+ecm1 cmset cmhalf outp vcm 0.5
+ecm2 cmhalf xcore.vcmref outn vcm 0.5
+lcm cmset xcore.cmc 1g
+izp 0 xcore.sump dc 0 ac 1
+izn 0 xcore.sumn dc 0 ac -1
+
+* comparators and the wire loads of the analog top
+vstrobe strobe 0 0
+xcomphi outp outn vthp vthn strobe qh qh_b dh avdd dvdd 0 comparator
+xcomplo outp outn vthn vthp strobe ql ql_b dl avdd dvdd 0 comparator
+cw_top_outp outp 0 30f
+cw_top_outn outn 0 30f
+cw_vcm vcm 0 50f
+cw_vthp vthp 0 20f
+cw_vthn vthn 0 20f
+cw_qh qh 0 15f
+cw_ql ql 0 15f
+
+.ends extracted
 .control
 * operating point and the output levels of the swing copies, where a level that
 * is missed by more than 20 mV fails the swing gain
@@ -181,13 +255,17 @@ foreach phase 0 1
   let margin = 180 + phc
   set pm$phase = $&margin
 
-  * ota gain at 100 Hz, where the 1 GH paths are still open and the load is not yet felt
+  * ota gain at 100 Hz, where the 1 GH paths are still open and the load is not yet felt,
+  * in the schematic loop and in the drawn core's extraction
   let gain = 0
   let ota = db((v(xdv.oap) - v(xdv.oan))/(v(xdv.sumn) - v(xdv.sump)))
   let gain = ota[0]
-  set gain$phase = $&gain
-  echo phase $phase differential: crossover $&fc Hz, margin $&margin deg, ota gain $&gain dB
-  unlet tvd xd tid td tdbd tphd fc phc margin gain ota
+  let drawn = 0
+  let core = db((v(xe.outp) - v(xe.outn))/(v(xe.xcore.sumn) - v(xe.xcore.sump)))
+  let drawn = core[0]
+  set gain$phase = $&drawn
+  echo phase $phase differential: crossover $&fc Hz, margin $&margin deg, ota gain $&gain dB, extracted core $&drawn dB
+  unlet tvd xd tid td tdbd tphd fc phc margin gain ota drawn core
 
   * common-mode loop
   let tvc = -(v(xcv.oap) + v(xcv.oan))/(v(xcv.outp) + v(xcv.outn))

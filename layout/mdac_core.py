@@ -328,11 +328,16 @@ def draw_ota(library, pcells):
 
 # capacitor arrays
 
-BIG = {"w": 10.35, "l": 10.35, "pitch_x": 13.0, "pitch_y": 16.6, "stub": 1.0, "stub_top": 5.0, "tab": 0.5,
-       "bus_top": -1.6, "bus_bottom": -3.6, "bottom_buses": [-3.7, -4.7], "bottom_width": 0.6}
-LEAST = {"w": 1.14, "l": 1.15, "pitch_x": 3.4, "pitch_y": 9.8, "stub": 0.82, "stub_top": 1.205, "tab": 0.3,
-         "bus_top": -1.75, "bus_bottom": -3.75,
-         "bottom_buses": [-4.2, -5.0, -5.8, -6.6, -7.4], "bottom_width": 0.5}
+# Offsets run outwards from the unit's edge, top plate side first. The big units carry their top
+# plate bus on topmetal2 across their own plates, through one via each, so it passes over no bottom
+# plate metal. The least units are too narrow for that via and get stubs and a topmetal1 bus.
+BIG = {"w": 10.35, "l": 10.35, "pitch_x": 13.0, "pitch_y": 16.6, "stub": 1.0, "tab": 0.5,
+       "top_bus": (-2.2, -0.2), "top_layer": TOP_METAL2, "bottom_buses": [1.0, 1.9], "bottom_width": 0.5}
+LEAST = {"w": 1.14, "l": 1.15, "pitch_x": 3.4, "pitch_y": 11.0, "stub": 0.82, "tab": 0.3,
+         "top_bus": (1.8, 3.8), "top_layer": TOP_METAL1, "bottom_buses": [0.9, 1.65, 2.4, 3.15, 3.9],
+         "bottom_width": 0.5}
+PLATE = 0.6
+DUMMY_SHORT = 1.2
 
 # unit patterns between the dummy columns, rows p n n p
 BIG_ROWS = [("p", "sffssffs"),
@@ -343,6 +348,9 @@ LEAST_ROWS = [("p", "x3x320123x3x"),
               ("n", "x3x321d23x3x"),
               ("n", "x3x320123x3x"),
               ("p", "x3x321d23x3x")]
+# rows 1 and 2 turn their top plate sides towards each other, and so do rows 3 and 4, so that the p and
+# the n rows have the same neighbours on both sides
+ROW_FACING = [1, -1, 1, -1]
 
 
 def unit_net(side, code):
@@ -353,39 +361,50 @@ def unit_net(side, code):
     return f"tb{code}{side}"
 
 
-def draw_array(cell, pcells, spec, rows, x0, y0, trunk_x, tracks, track_x):
-    w = spec["w"]
-    unit = pcells.cell("cmim", w=f"{w}u", l=f"{spec['l']}u")
+def draw_array(cell, pcells, spec, rows, x0, y0, trunk_x, tracks, top_exit):
+    w, l = spec["w"], spec["l"]
+    unit = pcells.cell("cmim", w=f"{w}u", l=f"{l}u")
     columns = len(rows[0][1]) + 2
     centre = w / 2
-    plate = 0.6
     trunk_top = {}
 
     def origin(row, column):
         return x0 + column * spec["pitch_x"], y0 + row * spec["pitch_y"]
 
-    def dummy(row, column):
+    def outwards(y, facing, offset):
+        return (y + l + offset) if facing > 0 else (y - offset)
+
+    def stub_edges(column):
+        xc = x0 + column * spec["pitch_x"] + centre
+        return xc - spec["stub"], xc + spec["stub"]
+
+    def short(xc, y, facing, reach):
+        box(cell, TOP_METAL1, xc - spec["stub"], outwards(y, -facing, 0.06), xc + spec["stub"],
+            outwards(y, facing, reach))
+        box(cell, METAL5, xc - 0.4, y + l / 2, xc + 0.4, outwards(y, facing, DUMMY_SHORT + 0.4))
+        square(cell, TOP_VIA1, xc, outwards(y, facing, DUMMY_SHORT), 0.42)
+
+    def dummy(row, column, facing):
         x, y = origin(row, column)
         cell.add(gdstk.Reference(unit, (x, y)))
-        xc = x + centre
-        box(cell, TOP_METAL1, xc - spec["stub"], y + spec["stub_top"], xc + spec["stub"], y + spec["bus_bottom"])
-        reach = y + spec["bus_bottom"] + 0.5
+        short(x + centre, y, facing, DUMMY_SHORT + 0.8)
         if column in (0, columns - 1) and row > 0:
-            reach = y - spec["pitch_y"] + spec["l"] + plate
-        box(cell, METAL5, xc - 0.4, y - plate, xc + 0.4, reach)
-        square(cell, TOP_VIA1, xc, y + (spec["bus_top"] + spec["bus_bottom"]) / 2, 0.42)
+            box(cell, METAL5, x + centre - 0.4, y - PLATE, x + centre + 0.4, y - spec["pitch_y"] + l + PLATE)
         if row in (0, len(rows) + 1) and column < columns - 1:
-            box(cell, METAL5, x + w + plate, y, x + spec["pitch_x"] - plate, y + spec["l"])
+            box(cell, METAL5, x + w + PLATE, y, x + spec["pitch_x"] - PLATE, y + l)
 
-    # shorted ring of dummies
+    # shorted ring of dummies, the outer rows shorted on their outer side
     for row in range(len(rows) + 2):
+        facing = -1 if row == 0 else 1 if row == len(rows) + 1 else ROW_FACING[row - 1]
         for column in range(columns):
             if row in (0, len(rows) + 1) or column in (0, columns - 1):
-                dummy(row, column)
+                dummy(row, column, facing)
 
-    # active units, identical stubs
+    # active units, identical stubs and tabs
+    near, far = spec["top_bus"]
     for index, (side, pattern) in enumerate(rows):
         row = index + 1
+        facing = ROW_FACING[index]
         _, y = origin(row, 0)
         top_net = "top" + side
         nets = []
@@ -393,43 +412,55 @@ def draw_array(cell, pcells, spec, rows, x0, y0, trunk_x, tracks, track_x):
             net = unit_net(side, code)
             if net and net not in nets:
                 nets.append(net)
+        nets.sort(key=lambda net: net.startswith("bs"))
         bus_y = dict(zip(nets, spec["bottom_buses"]))
+        top_y = outwards(y, facing, (near + far) / 2)
         for column, code in enumerate(pattern, start=1):
             x, _ = origin(row, column)
             xc = x + centre
             cell.add(gdstk.Reference(unit, (x, y)))
-            box(cell, TOP_METAL1, xc - spec["stub"], y + spec["stub_top"], xc + spec["stub"], y + spec["bus_top"])
+            if spec["top_layer"] == TOP_METAL2:
+                square(cell, TOP_VIA2, xc, top_y, 0.9)
+            else:
+                box(cell, TOP_METAL1, xc - spec["stub"], outwards(y, -facing, 0.06), xc + spec["stub"],
+                    outwards(y, facing, far))
             net = unit_net(side, code)
             if net is None:
                 # both plates of the inner dummy sit on the row's top plate net, so LVS drops it
-                box(cell, METAL5, xc - 0.4, y - plate, xc + 0.4, y + spec["bus_bottom"] + 0.5)
-                square(cell, TOP_VIA1, xc, y + (spec["bus_top"] + spec["bus_bottom"]) / 2, 0.42)
+                short(xc, y, facing, far)
                 continue
-            end = y + bus_y[net]
-            box(cell, METAL5, xc - spec["tab"], y - plate, xc + spec["tab"], end - 0.145)
+            end = outwards(y, -facing, bus_y[net])
+            box(cell, METAL5, xc - spec["tab"], outwards(y, -facing, PLATE), xc + spec["tab"], end - facing * 0.145)
             square(cell, VIA4, xc, end, 0.19)
 
-        # the top plate bus climbs to topmetal2 before the last column, because the dummies there
-        # carry their own topmetal1 short
-        first_x = origin(row, 1)[0] + centre - spec["stub"]
-        last_dummy = origin(row, columns - 1)[0] + centre - spec["stub"]
-        bus_right = last_dummy - 1.7
-        box(cell, TOP_METAL1, first_x, y + spec["bus_top"], bus_right, y + spec["bus_bottom"])
-        lift_x = bus_right - 1.0
-        lift_y = y + (spec["bus_top"] + spec["bus_bottom"]) / 2
-        square(cell, TOP_VIA2, lift_x, lift_y, 0.9)
+        # top plate bus; on topmetal1 it lifts to topmetal2 before the dummy column on its exit side
+        first = stub_edges(1)[0]
+        last = stub_edges(columns - 2)[1]
         trunk = trunk_x[top_net]
-        box(cell, TOP_METAL2, lift_x - 1.0, lift_y - 1.0, trunk + 1.0, lift_y + 1.0)
-        square(cell, TOP_VIA2, trunk, lift_y, 0.9)
-        trunk_top[top_net] = max(trunk_top.get(top_net, lift_y), lift_y + 1.0)
+        if spec["top_layer"] == TOP_METAL1:
+            if top_exit > 0:
+                bus = (first, stub_edges(columns - 1)[0] - 1.7)
+                lift_x = bus[1] - 1.0
+            else:
+                bus = (stub_edges(0)[1] + 1.7, last)
+                lift_x = bus[0] + 1.0
+            box(cell, TOP_METAL1, bus[0], top_y - 1.0, bus[1], top_y + 1.0)
+            square(cell, TOP_VIA2, lift_x, top_y, 0.9)
+        else:
+            lift_x = last if top_exit < 0 else first
+        box(cell, TOP_METAL2, lift_x - top_exit, top_y - 1.0, trunk + top_exit, top_y + 1.0)
+        square(cell, TOP_VIA2, trunk, top_y, 0.9)
+        trunk_top[top_net] = max(trunk_top.get(top_net, top_y), top_y + 1.0)
 
         # bottom plate buses to their trunks
+        tabs = (first + spec["stub"] - spec["tab"], last - spec["stub"] + spec["tab"])
         for net, offset in bus_y.items():
-            width = spec["bottom_width"]
+            half = spec["bottom_width"] / 2
             trunk = trunk_x[net]
-            box(cell, METAL4, first_x, y + offset - width / 2, trunk + 0.4, y + offset + width / 2)
-            square(cell, VIA4, trunk, y + offset, 0.19)
-            trunk_top[net] = max(trunk_top.get(net, y + offset), y + offset + 0.4)
+            bus = outwards(y, -facing, offset)
+            box(cell, METAL4, min(tabs[0], trunk - 0.4), bus - half, max(tabs[1], trunk + 0.4), bus + half)
+            square(cell, VIA4, trunk, bus, 0.19)
+            trunk_top[net] = max(trunk_top.get(net, bus), bus + 0.4)
 
     # trunks down to the channel tracks
     for net, top in trunk_top.items():
@@ -441,12 +472,11 @@ def draw_array(cell, pcells, spec, rows, x0, y0, trunk_x, tracks, track_x):
         else:
             box(cell, METAL5, x - 0.4, y - 0.35, x + 0.4, top)
             stack(cell, x, y, METAL5)
-        track_x.append(x)
 
     # dummy ring to vss
     x, y = origin(0, 0)
     x += centre
-    box(cell, METAL5, x - 0.4, tracks["vss"], x + 0.4, y - plate)
+    box(cell, METAL5, x - 0.4, tracks["vss"], x + 0.4, y - PLATE)
     stack(cell, x, tracks["vss"], METAL5)
 
 
@@ -477,71 +507,144 @@ def draw_switch(cell, pcells, spec, x, sd_track, gate_track):
     return device.width
 
 
+# channel tracks upwards from the switch row: vss, the long tracks with the n side mirroring the p side
+# about an empty slot, then the summing and top plate tracks, each between vss shields. The core needs
+# the summing tracks above its other junction tracks and the outputs twelve pitches apart, for its idle
+# switch row and its output detour.
+CHANNEL_TRACKS = ["vss", "vcm", "bfp", "tb0p", "tb1p", "outp", "tb2p", "tb3p", "bsp", "inp", "vrefp", None,
+                  "vrefn", "inn", "bsn", "tb3n", "tb2n", "outn", "tb1n", "tb0n", "bfn"]
+SENSITIVE_TRACKS = ["vss", "sump", "vss", "sumn", "vss", "topn", "vss", "topp", "vss"]
+SHIELD_PITCH = 1.4
+# the second bank ties these tracks down at its outer end
+FULL_TRACKS = ["vss", "vcm", "inp", "inn"]
+# switches nearest the ports, in this order in both the nmos and the pmos groups
+FRONT_SWITCHES = ["topp", "sump", "sumn", "topn"]
+TOP_TRUNK_PITCH = 4.5
+# the least array sits higher by this much, so that its topmetal2 lifts pass clear of the big array's
+# top plate buses where both reach the trunks
+LEAST_RISE = 2.0
+
+
 def draw_bank(library, pcells):
     ports, devices = read_subckt(ROOT / "spice" / "mdac_bank.sp", "mdac_bank")
     top = gdstk.Cell("mdac_bank")
     library.add(top)
-    nmos = [d for d in devices.values() if d["model"] == "sg13_hv_nmos"]
-    pmos = [d for d in devices.values() if d["model"] == "sg13_hv_pmos"]
+    front = [f"xm{kind}_{name}" for kind in "np" for name in FRONT_SWITCHES]
+    front_nmos = [devices[name] for name in front[:4]]
+    pmos = [devices[name] for name in front[4:]]
+    # behind them the p side, then the n side mirrored, so that like switches of the two sides meet
+    rest = {model: [(name, spec) for name, spec in devices.items() if spec["model"] == model and name not in front]
+            for model in ("sg13_hv_nmos", "sg13_hv_pmos")}
+    for model, group in rest.items():
+        group[:] = [spec for name, spec in group if name.endswith("p")] + \
+                   [spec for name, spec in group if name.endswith("n")][::-1]
+    pmos += rest["sg13_hv_pmos"]
+    nmos = rest["sg13_hv_nmos"]
 
     # channel tracks
-    sd_nets, gate_nets = ["vss"], []
-    for spec in nmos + pmos:
-        for net in (spec["s"], spec["d"]):
-            if net not in sd_nets:
-                sd_nets.append(net)
+    gate_nets = []
+    for spec in front_nmos + pmos + nmos:
         if spec["g"] not in gate_nets:
             gate_nets.append(spec["g"])
-    sd_track = {net: 13.5 + k * TRACK_PITCH for k, net in enumerate(sd_nets)}
+    shields = []
+    sd_track = {}
+    y = 13.5
+    for net in CHANNEL_TRACKS:
+        if net:
+            sd_track[net] = y
+        y += TRACK_PITCH
+    y += SHIELD_PITCH - TRACK_PITCH
+    for net in SENSITIVE_TRACKS:
+        if net == "vss":
+            shields.append(y)
+        else:
+            sd_track[net] = y
+        y += SHIELD_PITCH
     gate_track = {net: -2.0 - k * TRACK_PITCH for k, net in enumerate(gate_nets)}
-    channel_top = max(sd_track.values()) + TRACK_WIDTH / 2
+    channel_top = shields[-1] + TRACK_WIDTH / 2
 
-    # switch row
-    x = nmos_start = 12.0
-    for spec in nmos:
-        x += draw_switch(top, pcells, spec, x, sd_track, gate_track) + UNIT_GAP
-    nmos_end = x - UNIT_GAP
-    x += 3.0
-    pmos_start = x
-    for spec in pmos:
-        x += draw_switch(top, pcells, spec, x, sd_track, gate_track) + UNIT_GAP
-    pmos_end = x - UNIT_GAP
-    tallest = max(spec["w"] / spec["ng"] for spec in nmos + pmos)
-    box(top, THICK_OXIDE, nmos_start - 0.4, -0.6, nmos_end + 0.4, tallest + 0.6)
+    # switch row: the front nmos, all pmos, the other nmos
+    points = {net: [] for net in sd_track}
+    placed = []
+
+    def place(group, x):
+        start = x
+        for spec in group:
+            device = pcells.get(spec["model"], spec["w"], spec["l"], spec["ng"])
+            for k, strip in enumerate(device.strips):
+                points[spec["s"] if k % 2 == 0 else spec["d"]].append(x + strip)
+            x += draw_switch(top, pcells, spec, x, sd_track, gate_track) + UNIT_GAP
+        placed.append((start, x - UNIT_GAP))
+        return x - UNIT_GAP
+
+    front_end = place(front_nmos, 12.0)
+    pmos_start = front_end + 3.0
+    pmos_end = place(pmos, pmos_start)
+    nmos_start = pmos_end + 3.0
+    nmos_end = place(nmos, nmos_start)
+    tallest = max(spec["w"] / spec["ng"] for spec in front_nmos + pmos + nmos)
+    for start, end in (placed[0], placed[2]):
+        box(top, THICK_OXIDE, start - 0.4, -0.6, end + 0.4, tallest + 0.6)
     box(top, THICK_OXIDE, pmos_start - 0.62, -0.62, pmos_end + 0.62, tallest + 0.62)
     box(top, PSD, pmos_start - 0.18, -0.4, pmos_end + 0.18, tallest + 0.4)
 
-    # taps and substrate strap
+    # taps: the well tap sits above the substrate taps, so the core's avdd strap can run out over the
+    # second nmos group
     tap_y = tallest + 1.0
-    tap(top, 6.0, nmos_end, tap_y, False)
-    tap(top, pmos_start, pmos_end, tap_y, True)
-    box(top, NWELL, pmos_start - 0.9, -0.9, pmos_end + 0.9, tap_y + TAP_HEIGHT + 0.9)
-    label(top, "avdd", pmos_start + 0.5, tap_y + TAP_HEIGHT / 2, METAL1)
-    tie_x = 8.5
-    via1(top, tie_x, tap_y + TAP_HEIGHT / 2)
-    box(top, METAL2, tie_x - 0.45, tap_y + 0.275, tie_x + 0.45, sd_track["vss"] + 0.225)
-    via2(top, tie_x, sd_track["vss"])
+    well_tap_y = tap_y + 1.4
+    tap(top, 6.0, front_end, tap_y, False)
+    tap(top, nmos_start, nmos_end + 3.0, tap_y, False)
+    tap(top, pmos_start, pmos_end, well_tap_y, True)
+    box(top, NWELL, pmos_start - 0.9, -0.9, pmos_end + 0.9, well_tap_y + TAP_HEIGHT + 0.9)
+    label(top, "avdd", pmos_start + 0.5, well_tap_y + TAP_HEIGHT / 2, METAL1)
+    for tie_x, reach in ((8.5, shields[-1]), (nmos_end + 1.8, sd_track["vss"])):
+        via1(top, tie_x, tap_y + TAP_HEIGHT / 2)
+        box(top, METAL2, tie_x - 0.45, tap_y + 0.275, tie_x + 0.45, reach + 0.225)
+        for shield in [sd_track["vss"]] + shields:
+            if shield <= reach:
+                via2(top, tie_x, shield)
 
-    # capacitor arrays above the channel
-    track_x = []
+    # capacitor arrays above the channel, the top plate trunks shared between them
     y0 = channel_top + 8.0
-    big_x = 3.0
-    big_right = big_x + 9 * BIG["pitch_x"] + BIG["w"] + 0.6
-    offsets = {"bsp": 2.0, "bfp": 3.5, "bsn": 5.0, "bfn": 6.5, "topp": 10.0, "topn": 14.0}
-    trunks = {net: big_right + offset for net, offset in offsets.items()}
-    draw_array(top, pcells, BIG, BIG_ROWS, big_x, y0, trunks, sd_track, track_x)
-    least_x = big_right + 20.0
-    least_right = least_x + 13 * LEAST["pitch_x"] + LEAST["w"] + 0.6
-    nets = ["bsp", "tb0p", "tb1p", "tb2p", "tb3p", "bsn", "tb0n", "tb1n", "tb2n", "tb3n"]
-    trunks = {net: least_right + 2.0 + 1.5 * k for k, net in enumerate(nets)}
-    trunks["topp"] = least_right + 19.0
-    trunks["topn"] = least_right + 23.0
-    draw_array(top, pcells, LEAST, LEAST_ROWS, least_x, y0, trunks, sd_track, track_x)
+    least_x = 18.0
+    least_right = least_x + 13 * LEAST["pitch_x"] + LEAST["w"] + PLATE
+    trunks = {"topp": least_right + 3.5}
+    trunks["topn"] = trunks["topp"] + TOP_TRUNK_PITCH
+    nets = ["bsp", "tb0p", "tb1p", "tb2p", "tb3p", "tb3n", "tb2n", "tb1n", "tb0n", "bsn"]
+    for k, net in enumerate(nets):
+        trunks[net] = least_x - PLATE - 2.0 - 1.5 * k
+    draw_array(top, pcells, LEAST, LEAST_ROWS, least_x, y0 + LEAST_RISE, trunks, sd_track, 1)
+    for net in nets:
+        points[net].append(trunks[net])
+    big_x = trunks["topn"] + 5.0
+    big_right = big_x + 9 * BIG["pitch_x"] + BIG["w"] + PLATE
+    trunks = {"topp": trunks["topp"], "topn": trunks["topn"]}
+    for k, net in enumerate(["bsp", "bfp", "bfn", "bsn"]):
+        trunks[net] = big_right + 2.0 + 1.5 * k
+    draw_array(top, pcells, BIG, BIG_ROWS, big_x, y0, trunks, sd_track, -1)
+    for net, x in trunks.items():
+        points[net].append(x)
 
-    # tracks and port labels
-    end = max(pmos_end, max(track_x)) + 2.0
-    for net, y in list(sd_track.items()) + list(gate_track.items()):
+    # track spans, as long on the n side as on the p side
+    end = max(nmos_end + 3.0, max(trunks.values())) + 2.0
+    for net in sd_track:
+        if net in ports:
+            points[net].append(0.0)
+        if net in FULL_TRACKS:
+            points[net].append(end)
+    for pair in (("sump", "sumn"), ("topp", "topn")):
+        reach = max(max(points[net]) for net in pair)
+        for net in pair:
+            points[net].append(reach)
+    for net, y in sd_track.items():
+        start = 0.0 if net in ports else min(points[net]) - 0.35
+        box(top, METAL3, start, y - TRACK_WIDTH / 2, max(points[net]) + 0.35, y + TRACK_WIDTH / 2)
+    shield_end = max(max(points[net]) for net in ("sump", "topp")) + 1.5
+    for y in shields:
+        box(top, METAL3, 0.0, y - TRACK_WIDTH / 2, shield_end, y + TRACK_WIDTH / 2)
+    for net, y in gate_track.items():
         box(top, METAL3, 0.0, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
+    for net, y in list(sd_track.items()) + list(gate_track.items()):
         if net in ports:
             label(top, net, 0.5, y)
     return top
