@@ -19,9 +19,11 @@ vrefn_src refn_src 0 1.15
 rrefp refp_src vrefp 10
 rrefn refn_src vrefn 10
 
-* input through 1 kohm a side: 0.5 V, then 1.0 V, then 0.75 V, each stepped while bank A is not tracking
-vinp_src inp_src 0 pwl(0 1.9 {r2} 1.9 {r2+1n} 2.15 {r4} 2.15 {r4+1n} 2.025)
-vinn_src inn_src 0 pwl(0 1.4 {r2} 1.4 {r2+1n} 1.15 {r4} 1.15 {r4+1n} 1.275)
+* input through 1 kohm a side: 0.5 V, then 1.0 V, then 0.75 V, each stepped while bank A is not
+* tracking, 20 ns after bank B has sampled the transfer; a step at the CLK edge itself reaches the
+* output through the open input switches (about 13 fF a side drawn) just before bank B samples it
+vinp_src inp_src 0 pwl(0 1.9 {r2+20n} 1.9 {r2+21n} 2.15 {r4+20n} 2.15 {r4+21n} 2.025)
+vinn_src inn_src 0 pwl(0 1.4 {r2+20n} 1.4 {r2+21n} 1.15 {r4+20n} 1.15 {r4+21n} 1.275)
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 

@@ -508,11 +508,11 @@ def draw_switch(cell, pcells, spec, x, sd_track, gate_track):
 
 
 # channel tracks upwards from the switch row: vss, the long tracks with the n side mirroring the p side
-# about an empty slot, then the summing and top plate tracks, each between vss shields. The core needs
-# the summing tracks above its other junction tracks and the outputs twelve pitches apart, for its idle
-# switch row and its output detour.
-CHANNEL_TRACKS = ["vss", "vcm", "bfp", "tb0p", "tb1p", "outp", "tb2p", "tb3p", "bsp", "inp", "vrefp", None,
-                  "vrefn", "inn", "bsn", "tb3n", "tb2n", "outn", "tb1n", "tb0n", "bfn"]
+# about an empty slot and a reference track between each input and its sampling bottom plate, then the
+# summing and top plate tracks, each between vss shields. The core needs the summing tracks above its
+# other junction tracks and the outputs twelve pitches apart, for its idle switch row and its output detour.
+CHANNEL_TRACKS = ["vss", "vcm", "bfp", "tb0p", "tb1p", "outp", "tb2p", "tb3p", "bsp", "vrefp", "inp", None,
+                  "inn", "vrefn", "bsn", "tb3n", "tb2n", "outn", "tb1n", "tb0n", "bfn"]
 SENSITIVE_TRACKS = ["vss", "sump", "vss", "sumn", "vss", "topn", "vss", "topp", "vss"]
 SHIELD_PITCH = 1.4
 # the second bank ties these tracks down at its outer end

@@ -29,22 +29,22 @@ xmb8 vbnc vbnc repn vss sg13_hv_nmos w=1.15u l=2u ng=2 ; one tenth of two finger
 xmb9 repn ibias vss vss sg13_hv_nmos w=14.375u l=2u ng=2 ; 1.25 times two fingers of xm11
 
 * input pair and tail
-xm0 tail ibias vss vss sg13_hv_nmos w=517.5u l=2u ng=90 ; 45 times ibias, 450 uA typical
+xm0 tail ibias vss vss sg13_hv_nmos w=724.5u l=2u ng=126 ; 63 times ibias, 630 uA typical, 1.4 times the 450 uA that settled the schematic but not the drawn core at ss_hot
 xm1 foldn inp tail vss sg13_hv_nmos w=99u l=0.6u ng=18 ; 1.5 times the 66 um that settled a 2 V step to 0.66 mV at ss_hot, more gm at the same current
 xm2 foldp inn tail vss sg13_hv_nmos w=99u l=0.6u ng=18 ; 1.5 times the 66 um that settled a 2 V step to 0.66 mV at ss_hot, more gm at the same current
 
 * folding sources: a fixed half and a half steered by cmc, whose rise lowers the output common mode
-xm3 foldn vbp avdd avdd sg13_hv_pmos w=441u l=1u ng=45 ; 225 uA at gm/id 9, wide to lower its saturation voltage
-xm4 foldp vbp avdd avdd sg13_hv_pmos w=441u l=1u ng=45 ; 225 uA at gm/id 9, wide to lower its saturation voltage
-xm5 foldn cmc avdd avdd sg13_hv_pmos w=247.5u l=0.6u ng=45 ; 225 uA at gm/id 9, short to keep cmc light
-xm6 foldp cmc avdd avdd sg13_hv_pmos w=247.5u l=0.6u ng=45 ; 225 uA at gm/id 9, short to keep cmc light
+xm3 foldn vbp avdd avdd sg13_hv_pmos w=617.4u l=1u ng=63 ; 315 uA at gm/id 9, wide to lower its saturation voltage
+xm4 foldp vbp avdd avdd sg13_hv_pmos w=617.4u l=1u ng=63 ; 315 uA at gm/id 9, wide to lower its saturation voltage
+xm5 foldn cmc avdd avdd sg13_hv_pmos w=346.5u l=0.6u ng=63 ; 315 uA at gm/id 9, short to keep cmc light
+xm6 foldp cmc avdd avdd sg13_hv_pmos w=346.5u l=0.6u ng=63 ; 315 uA at gm/id 9, short to keep cmc light
 
 * cascodes and sinks
-xm7 outn vbpc foldn avdd sg13_hv_pmos w=450u l=0.8u ng=45 ; gm/id 10, wide so that the stack fits under a 2.15 V output at 3.0 V
-xm8 outp vbpc foldp avdd sg13_hv_pmos w=450u l=0.8u ng=45 ; gm/id 10, wide so that the stack fits under a 2.15 V output at 3.0 V
-xm9 outn vbnc sinkn vss sg13_hv_nmos w=258.75u l=2u ng=45 ; fingers of the sinks, long for output resistance
-xm10 outp vbnc sinkp vss sg13_hv_nmos w=258.75u l=2u ng=45 ; fingers of the sinks, long for output resistance
-xm11 sinkn ibias vss vss sg13_hv_nmos w=258.75u l=2u ng=45 ; 225 uA at gm/id 9
-xm12 sinkp ibias vss vss sg13_hv_nmos w=258.75u l=2u ng=45 ; 225 uA at gm/id 9
+xm7 outn vbpc foldn avdd sg13_hv_pmos w=630u l=0.8u ng=63 ; gm/id 10, wide so that the stack fits under a 2.15 V output at 3.0 V
+xm8 outp vbpc foldp avdd sg13_hv_pmos w=630u l=0.8u ng=63 ; gm/id 10, wide so that the stack fits under a 2.15 V output at 3.0 V
+xm9 outn vbnc sinkn vss sg13_hv_nmos w=362.25u l=2u ng=63 ; fingers of the sinks, long for output resistance
+xm10 outp vbnc sinkp vss sg13_hv_nmos w=362.25u l=2u ng=63 ; fingers of the sinks, long for output resistance
+xm11 sinkn ibias vss vss sg13_hv_nmos w=362.25u l=2u ng=63 ; 315 uA at gm/id 9
+xm12 sinkp ibias vss vss sg13_hv_nmos w=362.25u l=2u ng=63 ; 315 uA at gm/id 9
 
 .ends ota
