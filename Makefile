@@ -5,7 +5,7 @@ VIN ?= 0.1289
 RTL := rtl/rajca_ctrl.sv rtl/rajca_ctrl_cosim.sv
 COSIM := build/rtl/rajca_ctrl_cosim.so
 
-.PHONY: all rtl convert test logic signoff crossings crossings-converter gate-lengths trim-mismatch layout extract clean
+.PHONY: all rtl convert test logic signoff crossings crossings-converter gate-lengths trim-mismatch layout extract layout-png clean
 
 all: rtl
 
@@ -49,6 +49,10 @@ layout:
 extract: layout
 	signoff extract signoff/mdac_core.toml mdac_core
 	python3 scripts/merge_fingers.py build/extracted/mdac_core.spice build/extracted/mdac_core_merged.spice
+
+# the layout figure of the README, from this commit's drawing
+layout-png: layout
+	python3 scripts/layout_png.py build/gds/mdac_core.gds doc/mdac_core_layout.png
 
 gate-lengths:
 	python3 scripts/gate_lengths.py rajca

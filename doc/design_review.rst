@@ -160,8 +160,46 @@ limit was eased. The last column names the bench, row or run that covers the fin
      - The least capacitor unit, 1.14 x 1.14 um, is 1.2996 um2, under the kit's minimum MIM area of 1.30 um2,
        so the bank cannot pass DRC as sized.
      - serious
-     - Not made yet: a 1.14 x 1.15 um unit, with the held trim codes chosen again on the drawn core.
-     - the KLayout DRC of mdac_bank (MIM.f, 84 units) and the mdac_core_layout entry of signoff/pending
+     - Made: the least unit is 1.14 x 1.15 um (1.311 um2) in the schematic and the drawing, and the held trim
+       codes are chosen again by trim_search on the drawn core's extraction.
+     - the KLayout DRC of mdac_core in signoff/mdac_core.toml, and trim_codes at tt, 25 C
+   * - RV-12
+     - In the first drawing of the banks every channel track ran the bank's whole width at 0.3 um spacing, so
+       outp lay beside sump (34 fF) and bfn beside topn (47 fF). On the extraction the residue gain fell by
+       about 9% and bank A's 2 V step settled to 4.2 mV at ss_hot.
+     - serious
+     - The channel was redrawn: tracks span only their connections, the summing and top plate tracks sit
+       between vss shields above the others, and the bottom plate buses of each capacitor row lie on the
+       side away from its top plate bus. The output to summing coupling is 0.16 fF per bank.
+     - settling, gain_bank_a and gain_bank_b on the extraction at every corner, and the planted layout fault
+       output_detour_by_sum, which puts 10 fF of that coupling back and must fail gain_bank_a
+   * - RV-13
+     - The drawn core adds about 114 fF to each top plate and 118 to 132 fF to each summing node, and settled
+       bank A's step to 0.959 mV at ss_hot against 0.5 mV.
+     - serious
+     - Every main device of the OTA has 1.4 times its fingers at the same width a finger, so the currents are
+       1.4 times larger at unchanged bias voltages. The power at tt is 5.02 mW of the 6 mW allowed, and the
+       OTA's DC gain at ss_hot falls under the 80 dB of the stretch row.
+     - settling at every corner in signoff/rajca.toml, and core_settling at ss_hot in signoff/mdac_core.toml,
+       which simulates Magic's own netlist without merged fingers
+   * - RV-14
+     - A step of the converter's input at the CLK edge that ends a transfer reaches bank A's bottom plates
+       through the channel (inp beside bsp, 35 fF) and moves the output 2 ns before bank B samples it; bank B's
+       measured gain differed by 0.46% between its two end points.
+     - minor
+     - The reference tracks now lie between each input and its sampling bottom plate (7.7 fF left, mostly in
+       the open input switches). mdac_gain steps its input 20 ns after bank B samples, which is what a slow
+       sensor input does; a fast input edge within a few nanoseconds of a transfer still disturbs it.
+     - gain_bank_b on the extraction at every corner
+   * - RV-15
+     - Magic extracts every finger as its own transistor, 1154 in the core against 203 devices, and the
+       extraction ran 2.3 times slower than the schematic in every MDAC bench and conversion.
+     - minor
+     - make extract merges the fingers of each device (scripts/merge_fingers.py) into one instance with the
+       summed width, junction areas and perimeters, and signoff/rajca.toml simulates that netlist, which
+       signoff checks against the schematic and Magic's capacitance.
+     - core_settling in signoff/mdac_core.toml on Magic's own netlist beside settling in signoff/rajca.toml
+       on the merged one
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be

@@ -54,12 +54,22 @@ residue it was taken on.
 
 ## Layout
 
-The MDAC core is being drawn by one gdstk script, layout/mdac_core.py, which places the kit's own PCells
-and draws every wire (`make layout` writes build/gds/CELL.gds). The OTA (30,921 um2), the CMFB (2,543 um2)
-and one capacitor bank (34,337 um2) are drawn. Each matches its schematic in signoff's LVS, and the OTA and
-the CMFB are clean in the kit's KLayout DRC. The bank has one rule left, the minimum MIM area of its
-1.14 x 1.14 um least unit. The idle switches, the core's assembly and its extraction are not drawn yet, so
-every analog figure above comes from the schematic.
+The MDAC core is drawn by one gdstk script, layout/mdac_core.py, which places the kit's own PCells and draws
+every wire by hand-placed straight tracks (`make layout` writes build/gds/mdac_core.gds). The OTA lies turned
+under the two capacitor banks, which mirror each other about its input axis, with the CMFB to its right and
+the idle switches between the banks. Each bank holds its Cs, Cf and least-unit arrays in common-centroid rows
+inside a ring of shorted dummies. Its channel keeps the summing and top plate tracks between grounded shields,
+away from the outputs, and a reference track between each input and its sampling bottom plate.
+
+![MDAC core layout](doc/mdac_core_layout.png)
+
+signoff/mdac_core.toml checks the drawn core: the kit's KLayout DRC with no error, a Magic and netgen LVS
+match of 364 devices against spice/mdac_core.sp and its three subcircuits, and Magic's capacitance
+extraction. The core measures 500 x 425 um (212,700 um2). `make extract` writes that extraction and a copy
+with the fingers of every transistor merged into one device (scripts/merge_fingers.py), which every bench of
+signoff/rajca.toml simulates in place of the schematic, because Magic's 1154 separate fingers made each run
+2.3 times slower. The figure is made by `make layout-png` (scripts/layout_png.py) from the drawing of the
+commit that it belongs to.
 
 ## Operation
 
@@ -98,27 +108,31 @@ of the specification requires. `make gate-lengths` lists every HV device with it
 ## Use
 
 The project needs the sign-off tool `signoff`, ngspice 45 with Verilator co-simulation (d_cosim), Icarus
-Verilog, Python 3, and the IHP SG13G2 kit under $PDK_ROOT. `make test` installs the Python packages of
-requirements.txt (pytest and NumPy). `.ci/run` installs through apt whatever of make, g++, pip, ngspice,
-Verilator and Icarus the machine lacks, and stops with a message for a tool that no package serves, such as
-`signoff`. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every
-failing item is on the pending list.
+Verilog, Python 3 with KLayout's Python module (for the kit's PCells), and the IHP SG13G2 kit under $PDK_ROOT.
+`make test` installs the Python packages of requirements.txt (pytest, NumPy and gdstk). `.ci/run` installs
+through apt whatever of make, g++, pip, ngspice, Verilator and Icarus the machine lacks, and stops with a
+message for a tool that no package serves, such as `signoff` or KLayout's Python module. Only SIGNOFF PASS,
+the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item is on the pending
+list.
 
     make convert VIN=0.25      # one DC input on transistors at the typical corner, prints the code
     make test                  # the project's own tests
 
 `make convert` builds the verilated control logic and runs the whole converter through `signoff sim`.
-`bash .ci/run` installs the packages, builds, runs `make test` and then `signoff run` on every configuration
-in signoff/.
+`bash .ci/run` installs the packages, builds, runs `make test` and `make extract`, and then `signoff run` on
+every configuration in signoff/.
 
 | Target | What it does |
 |---|---|
 | `make rtl` | verilates rtl/ into the shared library that ngspice's d_cosim loads |
 | `make logic` | the self-checking Icarus testbench of the control logic |
-| `make signoff` | `signoff run signoff/rajca.toml` |
+| `make signoff` | `signoff run signoff/rajca.toml`, on the extraction that `make extract` writes |
 | `make crossings` | the shortest block benches at the corner crossings, recorded in runs/crossings.txt |
 | `make crossings-converter` | the whole converter at ff_hot_low and ss_hot_fast_rc on the inputs of conversion_corners, recorded in runs/crossings_converter.txt |
 | `make trim-mismatch` | the best trim code of each bank for 30 fixed-seed mismatch samples at tt, recorded in runs/trim_mismatch.txt |
+| `make layout` | draws the MDAC core into build/gds/mdac_core.gds |
+| `make extract` | the core's Magic extraction and its copy with merged fingers, in build/extracted/ |
+| `make layout-png` | the layout figure doc/mdac_core_layout.png |
 | `make gate-lengths` | the HV devices with their gate lengths |
 
 ## Layout of the repository
@@ -131,4 +145,7 @@ in signoff/.
 | sizing/ | device sizing from gm/ID and delay tables that ngspice generates |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the project's measurement code, test cases and planted faults |
-| doc/ | design review table and design failure notes |
+| layout/ | the drawing script of the MDAC core |
+| scripts/ | netlist and layout helpers, and the strobe trace |
+| runs/ | records of make targets outside CI |
+| doc/ | design review table and design failure notes, and the layout figure |
