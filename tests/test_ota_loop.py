@@ -166,7 +166,7 @@ def test_loop_without_crossover_fails(tmp_path):
 
 @pytest.mark.parametrize("copy, figure", [
     ("xdv", "pm_deg"), ("xdi", "pm_deg"), ("xcv", "cm_pm_deg"), ("xci", "cm_pm_deg"),
-    ("xdv", "dc_gain_db"), ("xs0", "swing_gain_db"), ("xs4", "swing_gain_db"),
+    ("xe", "dc_gain_db"), ("xs0", "swing_gain_db"), ("xs4", "swing_gain_db"),
 ])
 def test_missing_copy_fails(tmp_path, copy, figure):
     assert expected(PASSING)[figure] > LIMITS[figure] + 5
@@ -177,7 +177,8 @@ def test_missing_copy_fails(tmp_path, copy, figure):
 def test_missing_output_node_fails(tmp_path):
     figures = simulate(tmp_path, PASSING, replace=(("rop oap 0", "rop oapx 0"), ("vzp outp oap", "vzp outp oapx"),
                                                           ("gop 0 oap", "gop 0 oapx"), ("cop oap 0", "cop oapx 0"),
-                                                          ("gcp oap 0", "gcp oapx 0")))
+                                                          ("gcp oap 0", "gcp oapx 0"),
+                                                          ("xcore outp outn core", "xcore outpx outn core")))
     for figure, limit in LIMITS.items():
         assert not passes(figures[figure], limit)
 

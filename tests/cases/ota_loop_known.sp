@@ -14,6 +14,9 @@ xs2 loop vinj=1 iinj=0 sign=-1 swing=0
 xs3 loop vinj=1 iinj=0 sign=-1 swing=0.5
 xs4 loop vinj=1 iinj=0 sign=-1 swing=1
 
+* the drawn core's copy: the same amplifier closed on its feedback, its summing nodes inside xcore
+xe extracted
+
 .subckt loop vinj=0 iinj=0 sign=1 swing=0
 
 * currents that the bench prints
@@ -62,5 +65,44 @@ clp outp 0 {cl}
 cln outn 0 {cl}
 
 .ends loop
+
+.subckt extracted
+xcore outp outn core
+.ends extracted
+
+.subckt core outp outn
+
+* the amplifier of the loop copies at zero swing, unbroken
+g1p 0 n1p sumn sump 1m
+r1p n1p 0 500
+c1p n1p 0 {mode == 0 ? c2_a : c2_t}
+g1n 0 n1n sump sumn 1m
+r1n n1n 0 500
+c1n n1n 0 {mode == 0 ? c2_a : c2_t}
+gop 0 outp n1p 0 {gm}
+gon 0 outn n1n 0 {gm}
+rop outp 0 {ro*(mode == 0 ? 1 : kt)*k_0}
+ron outn 0 {ro*(mode == 0 ? 1 : kt)*k_0}
+cop outp 0 {co}
+con outn 0 {co}
+bcm cms 0 v=(v(outp) + v(outn))/2
+rcm cms cmf 1k
+ccm cmf 0 {mode == 0 ? ccm_a : ccm_t}
+gcp outp 0 cmf 0 {gcm}
+gcn outn 0 cmf 0 {gcm}
+
+* feedback and load, with the current injected into the summing nodes
+lfp outp sump 1g
+lfn outn sumn 1g
+cfp outp sump {cf}
+csp sump 0 {mode == 0 ? cs_a : cs_t}
+cfn outn sumn {cf}
+csn sumn 0 {mode == 0 ? cs_a : cs_t}
+clp outp 0 {cl}
+cln outn 0 {cl}
+izp 0 sump dc 0 ac 1
+izn 0 sumn dc 0 ac -1
+
+.ends core
 
 .end
