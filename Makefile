@@ -5,7 +5,7 @@ VIN ?= 0.1289
 RTL := rtl/rajca_ctrl.sv rtl/rajca_ctrl_cosim.sv
 COSIM := build/rtl/rajca_ctrl_cosim.so
 
-.PHONY: all rtl convert test logic signoff crossings crossings-converter gate-lengths trim-mismatch layout extract layout-png clean
+.PHONY: all rtl convert test logic flow signoff crossings crossings-converter gate-lengths trim-mismatch layout extract layout-png clean
 
 all: rtl
 
@@ -26,6 +26,11 @@ logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/logic_tb benches/logic_tb.sv rtl/rajca_ctrl.sv
 	cd build/logic && vvp -n logic_tb
+
+# rajca_ctrl through the stock OpenROAD flow to a routed GDS in build/flow
+flow:
+	bash flow/run.sh build/flow
+	python3 scripts/flow_figures.py build/flow
 
 test: rtl
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt

@@ -71,6 +71,39 @@ signoff/rajca.toml simulates in place of the schematic, because Magic's 1154 sep
 2.3 times slower. The figure is made by `make layout-png` (scripts/layout_png.py) from the drawing of the
 commit that it belongs to.
 
+## Control logic implementation
+
+rajca_ctrl is taken to a routed GDS by the stock OpenROAD-flow-scripts flow for ihp-sg13g2. flow/run.sh
+runs it on two threads with the configuration flow/config.mk and the constraints flow/constraint.sdc, and keeps
+every output in its work folder (build/flow by default). The RTL is read through the slang frontend, because
+the Yosys reader rejects a function that returns a value. Placement, the clock tree and timing repair see both
+Liberty corners, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), with a derate of 5% early and late on every
+cell and net. The constraints come from the clock and decision budgets of the converter.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| CLK period | 166.667 ns | 6 MHz conversion clock |
+| dh, dl input delay | 2 ns min, 20 ns max, from both CLK edges | a new decision reaches the logic no sooner than 2 ns after the edge that samples the old one (clock_hold); the strobe and 4 ns of comparator delay fit in 20 ns |
+| output delay | 0 ns min, 10 ns max, from both CLK edges | each output passes a level shifter (5 ns) or the macro edge within half a cycle |
+| load of the mode outputs | 10 fF | one level-shifter input and its wire |
+| load of DOUT, DVALID, RAW | 50 fF | pins at the macro edge |
+| RST_N | false path | asynchronous, released through a two-stage synchroniser |
+
+The flow bench of signoff/rajca.toml runs flow/run.sh and prints three figures from the flow's own metrics.
+scripts/flow_figures.py reads them, and fails when a report is missing or unreadable, when the final timing did
+not load both corners, or when the final SDC lost the derate.
+
+| Figure | Source | Result |
+|---|---|---|
+| violations | detailed-route DRC count plus antenna nets after routing | 0 |
+| setup_slack_ns | worst setup slack, both corners | 63.35 ns (dh and dl into the falling-edge registers, slow) |
+| hold_slack_ns | worst hold slack, both corners | 0.12 ns (rst_meta to rst_sync_n, fast) |
+
+The run took 84 s of wall time. The flow's own `make lvs` is not run, because the installed platform names no
+LVS deck and the target only reports that LVS is not supported. The kit's minimal KLayout deck (`make drc` of
+the flow) was run once on the block and reports only the 15 global density and coverage rules, which apply to
+the filled chip, so it is not part of the figures.
+
 ## Operation
 
 A conversion takes 12 CLK cycles at 6 MHz. Bank A tracks the input for seven cycles and then passes the
@@ -126,6 +159,7 @@ every configuration in signoff/.
 |---|---|
 | `make rtl` | verilates rtl/ into the shared library that ngspice's d_cosim loads |
 | `make logic` | the self-checking Icarus testbench of the control logic |
+| `make flow` | rajca_ctrl through the stock OpenROAD flow into build/flow, and its three figures |
 | `make signoff` | `signoff run signoff/rajca.toml`, on the extraction that `make extract` writes |
 | `make crossings` | the shortest block benches at the corner crossings, recorded in runs/crossings.txt |
 | `make crossings-converter` | the whole converter at ff_hot_low and ss_hot_fast_rc on the inputs of conversion_corners, recorded in runs/crossings_converter.txt |
@@ -141,11 +175,12 @@ every configuration in signoff/.
 |---|---|
 | spice/ | one subcircuit a file, and the held trim codes (trim_held.sp) |
 | rtl/ | rajca_ctrl and its co-simulation wrapper |
+| flow/ | the OpenROAD flow script of rajca_ctrl, its configuration and constraints |
 | benches/ | ngspice decks and command benches named as the specification's rows |
 | sizing/ | device sizing from gm/ID and delay tables that ngspice generates |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the project's measurement code, test cases and planted faults |
 | layout/ | the drawing script of the MDAC core |
-| scripts/ | netlist and layout helpers, and the strobe trace |
+| scripts/ | netlist and layout helpers, the strobe trace and the reader of the flow's figures |
 | runs/ | records of make targets outside CI |
 | doc/ | design review table and design failure notes, and the layout figure |
