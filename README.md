@@ -138,6 +138,40 @@ The HV devices are rated for 3.3 V between gate and source. Every device whose g
 at least 0.6 um (NMOS) or 0.5 um (PMOS) long, and an AVDD of 3.6 V exceeds that rating, as the fast corner
 of the specification requires. `make gate-lengths` lists every HV device with its length.
 
+## Production trim
+
+The trim codes are chosen once at 25 C and 3.3 V by scripts/trim_procedure.py, which sees the converter only
+through DC conversions at given trim codes, as a tester does. With a residue gain of exactly two the codes are
+continuous across every comparator threshold. A gain error of a bank leaves a step there instead, which is
+weighted twice as much for bank B at the stage 1 thresholds (plus and minus Vref/4 at the input) and twice as
+much for bank A at the stage 2 thresholds (plus and minus Vref/8 at the input, where residue 1 reaches
+Vref/4). The procedure measures code transition levels on both sides of these four thresholds and fits a
+model of the cyclic conversion to them, which gives the gain error of each bank at the codes used. The trim
+codes follow from the capacitor ratio of the trim, with a step of 0.0808% a code.
+
+| Step | Conversions | What it does |
+|---|---|---|
+| locate | about 44 | each stage 1 threshold by bisection to 0.5 LSB, from the sign of the code difference between bank B at codes 0 and 15, which is large and negative only above the threshold |
+| transitions | about 88 | the input level of 8 code transitions, 6 LSB below and above each threshold, each bracketed within 4 LSB and bisected 9 times, to 1/128 LSB |
+| fit | none | gain errors of both banks, an offset for odd and even codes, a global gain and a residue offset, by least squares |
+
+Half a trim step is 0.04%. tests/test_trim_procedure.py runs the procedure on an ideal cyclic converter in
+Python with known bank gains above and below two, with and without comparator offsets up to Vref/8 and residue
+offsets up to 2 mV, and on garbled and missing conversions. A check of 300 random cases outside the tests,
+which is not kept, found the estimate within 0.05% of the true gain error with such offsets, so a bank close to
+the middle between two codes can get the neighbouring code.
+
+Every conversion must return an integer code from 1 to 1023 within 32 LSB of ideal, codes must rise with the
+input inside each transition search, the code difference between the two bank B codes must stay within
+9 LSB, and the transitions must fit the model within 0.25 LSB with a global gain within 1%. Otherwise the
+procedure stops with an error, as it does when a bank needs a code outside 0 to 15. `--nominal` takes the stage 1
+thresholds at plus and minus Vref/4 and saves the locate step.
+
+`make trim-procedure` runs the procedure from the held codes on the transistor converter, one adc_dc run
+through `signoff sim` for each conversion with the trim codes and 25 C given as parameters of the run, two at a
+time. At about 3.5 CPU-minutes a conversion this takes about 4 hours. The run folders are kept in
+build/trim_procedure/.
+
 ## Use
 
 The project needs the sign-off tool `signoff`, ngspice 45 with Verilator co-simulation (d_cosim), Icarus
@@ -164,6 +198,7 @@ every configuration in signoff/.
 | `make crossings` | the shortest block benches at the corner crossings, recorded in runs/crossings.txt |
 | `make crossings-converter` | the whole converter at ff_hot_low and ss_hot_fast_rc on the inputs of conversion_corners, recorded in runs/crossings_converter.txt |
 | `make trim-mismatch` | the best trim code of each bank for 30 fixed-seed mismatch samples at tt, recorded in runs/trim_mismatch.txt |
+| `make trim-procedure` | the production trim procedure (scripts/trim_procedure.py) on the transistor converter at tt, 25 C and 3.3 V, recorded in runs/trim_procedure.txt |
 | `make layout` | draws the MDAC core into build/gds/mdac_core.gds |
 | `make extract` | the core's Magic extraction and its copy with merged fingers, in build/extracted/ |
 | `make layout-png` | the layout figure doc/mdac_core_layout.png |
