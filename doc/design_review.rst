@@ -199,7 +199,10 @@ limit was eased. The last column names the bench, row or run that covers the fin
        summed width, junction areas and perimeters, and signoff/rajca.toml simulates that netlist, which
        signoff checks against the schematic and Magic's capacitance.
      - core_settling in signoff/mdac_core.toml on Magic's own netlist beside settling in signoff/rajca.toml
-       on the merged one
+       on the merged one. They differ: at ss_hot mdac_settle gave 0.0047 mV on Magic's netlist and 0.225 mV
+       on the merged one (0.2254 mV with reltol 1e-4), and merging only the OTA's fingers gave 0.2253 mV while
+       merging all others gave 0.0048 mV, so the difference lies in how the OTA's 63-finger devices are
+       modelled as one device; not explained yet, and the merged netlist is the more pessimistic of the two
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be

@@ -172,6 +172,46 @@ through `signoff sim` for each conversion with the trim codes and 25 C given as 
 time. At about 3.5 CPU-minutes a conversion this takes about 4 hours. The run folders are kept in
 build/trim_procedure/.
 
+## Model
+
+The real-number model rtl/rajca_model.sv stands in for the analog part around rajca_ctrl in Icarus. It is
+driven by CLK and the same mode signals as the transistors, and at the end of every phase it computes the
+OTA output that the comparators see. The decisions dh and dl follow 3 ns after the CLK edge, after
+rajca_ctrl has captured the ones before.
+
+| Phase | OTA output at the end of the phase |
+|---|---|
+| bank A tracks, or bank B is reset | 0 (VCM) |
+| transfer (xfer2) | transfer_gain * (vin + noise) + transfer_offset, settling from 0 |
+| bank B (conv1) or bank A (conv2) amplifies | gain * r - (gain - 1) * D * vref + offset, settling from the last output r |
+
+Every output stops short of its target by settle_left times its step. D is +1 above threshold_hi, 0 above
+threshold_lo and -1 below. The noise is drawn once a sample from $dist_normal with a fixed seed.
+
+The bench `model` (benches/model.py) takes each parameter from block runs at the corner, at most three at
+once, and passes them to the model as plusargs. A parameter that a run does not print stops the bench.
+
+| Parameter | Block run | Derivation |
+|---|---|---|
+| transfer_gain, transfer_offset | mdac_gain, held trim | the two transfers of 0.5 V and 1.0 V |
+| gain_a, offset_a, gain_b, offset_b | mdac_gain, held trim | straight line through each bank's three residues at D = +1 |
+| settle_left | mdac_settle | (final - early) / (final - held) of bank A's 2 V step at 70 ns |
+| threshold_hi, threshold_lo | comp_offset | plus and minus Vref/4 with each comparator's trip offset |
+| noise_rms | .noise of the drawn core as in ota_loop's extracted copy, amplify phase | sampled output noise over the square root of 3 |
+| vref | none | 1.0 V |
+
+The noise is an estimate, because ngspice has no periodic noise analysis. It counts the amplify phase's
+output noise on every residue, each referred to the input by its gain of 2^k, and leaves out the transfer
+phase, the kT/C of the tracking bank and the comparators. The model then converts a coherent -1 dBFS sine of
+4096 samples at 401 cycles, and a ramp from -1.05 to +1.05 V at 16 conversions a code. sndr_db counts every
+bin but DC and the signal as noise and distortion. inl_lsb is the largest end-point INL of the ramp's code
+histogram over codes 2 to 1022.
+
+The model leaves out the curvature of each bank's gain (bank_fit_mv prints the largest residue off the
+straight line), a DAC term that differs from gain - 1 (with D = +1 alone it is carried in the offset), the
+dependence of settling on the step size and on the bank, comparator mismatch, noise and metastability, the
+input's tracking bandwidth and the sampling instant at the early edge, and any load on the reference.
+
 ## Use
 
 The project needs the sign-off tool `signoff`, ngspice 45 with Verilator co-simulation (d_cosim), Icarus
@@ -209,7 +249,7 @@ every configuration in signoff/.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, and the held trim codes (trim_held.sp) |
-| rtl/ | rajca_ctrl and its co-simulation wrapper |
+| rtl/ | rajca_ctrl, its co-simulation wrapper and the real-number model of the analog part |
 | flow/ | the OpenROAD flow script of rajca_ctrl, its configuration and constraints |
 | benches/ | ngspice decks and command benches named as the specification's rows |
 | sizing/ | device sizing from gm/ID and delay tables that ngspice generates |
