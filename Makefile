@@ -24,8 +24,7 @@ convert: rtl
 
 logic:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/logic_tb benches/logic_tb.sv rtl/rajca_ctrl.sv
-	cd build/logic && vvp -n logic_tb
+	SIGNOFF_DIR=build/logic bash benches/logic.sh
 
 # rajca_ctrl through the stock OpenROAD flow to a routed GDS in build/flow
 flow:

@@ -203,6 +203,13 @@ limit was eased. The last column names the bench, row or run that covers the fin
        on the merged one (0.2254 mV with reltol 1e-4), and merging only the OTA's fingers gave 0.2253 mV while
        merging all others gave 0.0048 mV, so the difference lies in how the OTA's 63-finger devices are
        modelled as one device; not explained yet, and the merged netlist is the more pessimistic of the two
+   * - RV-16
+     - A CLK that stops while DVALID is high holds DVALID high, because DVALID is a registered one-cycle
+       pulse, while a user expects a stopped clock to hold DVALID low.
+     - minor
+     - Not fixed yet.
+     - the logic testbench, which stops the clock only mid-conversion, and the dvalid_stopped_clock entry of
+       signoff/pending
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be

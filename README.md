@@ -212,6 +212,31 @@ straight line), a DAC term that differs from gain - 1 (with D = +1 alone it is c
 dependence of settling on the step size and on the bank, comparator mismatch, noise and metastability, the
 input's tracking bandwidth and the sampling instant at the early edge, and any load on the reference.
 
+## Logic testbench
+
+The bench `logic` (benches/logic.sh with benches/logic_tb.sv) runs rajca_ctrl around the model at its ideal
+parameters: bank gains of two, a transfer gain of one, no offsets, no settling error, thresholds at plus and
+minus Vref/4 and no noise. Every word must then carry exactly the ideal code 512 + round(vin / LSB), clamped
+to 1..1023. An input within 0.01 LSB of a code boundary has no exact expected code, so the bench counts it as
+a failure.
+
+The 24 inputs are converted back to back, and each has a D9 other than the one before it, so that a D9 left
+over from the previous conversion shows in the code. They are a sequence through every change of D9, an input
+beyond each end of full scale (plus and minus 1.1 V) followed by an ordinary input, and the eight inputs of
+conversion_corners with 0.4831, -0.0347, 0 and plus and minus 1.3 V.
+
+Reset is first asserted with the clock stopped and held for 30 cycles with the clock running. After the
+inputs it is asserted again during a DVALID pulse, and the clock is later stopped in mid-conversion for
+20 cycles. DVALID must be low while reset is asserted or the clock is stopped, and until the first whole
+conversion after reset, whose code is checked. Because DVALID is registered, a clock that stops during the
+pulse holds it high, so the bench does not stop the clock there.
+
+| Figure | What it counts |
+|---|---|
+| failures | wrong or missing codes, DVALID while held low or with no conversion pending, a D9 equal to the one before, inputs near a code boundary |
+| reset_unknowns | output bits at X or Z in reset with the clock stopped, and at every change of an output after that |
+| conversions | words checked |
+
 ## Use
 
 The project needs the sign-off tool `signoff`, ngspice 45 with Verilator co-simulation (d_cosim), Icarus
@@ -232,7 +257,7 @@ every configuration in signoff/.
 | Target | What it does |
 |---|---|
 | `make rtl` | verilates rtl/ into the shared library that ngspice's d_cosim loads |
-| `make logic` | the self-checking Icarus testbench of the control logic |
+| `make logic` | the logic testbench, rajca_ctrl around the ideal model in Icarus, in build/logic |
 | `make flow` | rajca_ctrl through the stock OpenROAD flow into build/flow, and its three figures |
 | `make signoff` | `signoff run signoff/rajca.toml`, on the extraction that `make extract` writes |
 | `make crossings` | the shortest block benches at the corner crossings, recorded in runs/crossings.txt |
