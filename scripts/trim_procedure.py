@@ -229,14 +229,36 @@ def trim(convert, start=(8, 8), nominal=False, workers=1, limit=None):
     transitions = list(zip(levels, [code for code, _ in points]))
     errors, misfit = fit(transitions, high, low)
     best = tuple(best_code(error, code, bank) for error, code, bank in zip(errors, start, "AB"))
+    misfits = [float(np.abs(misfit).max())]
+
+    # second pass at the predicted codes, because the drawn trim step differs from the
+    # design value; the two passes give each bank's own step, and the code nearest two
+    # on that line is taken
+    if best != start:
+        with ThreadPoolExecutor(workers) as pool:
+            levels = list(pool.map(lambda point: transition(tester, point[0], point[1], best), points))
+        again, misfit = fit(list(zip(levels, [code for code, _ in points])), high, low)
+        misfits.append(float(np.abs(misfit).max()))
+        best = tuple(measured_code(first, code, second, moved, bank) if moved != code else code
+                     for first, code, second, moved, bank in zip(errors, start, again, best, "AB"))
+
     return {
         "best": best,
         "errors": tuple(errors),
         "start": start,
         "thresholds": (high, low),
-        "misfit": float(np.abs(misfit).max()),
+        "misfit": max(misfits),
         "conversions": tester.count,
     }
+
+
+def measured_code(first, code, second, moved, bank):
+    """Code nearest a gain of two on the line through the errors measured at two codes."""
+    slope = (second - first) / (moved - code)
+    if not -2 * STEP < slope < -0.5 * STEP:
+        raise TrimError(f"bank {bank} moved by {100 * (second - first):+.4f} % from code {code} to {moved}, "
+                        f"outside half to twice the design step of {100 * STEP:.4f} % a code")
+    return min(CODES, key=lambda candidate: abs(first + slope * (candidate - code)))
 
 
 def held_codes(text):

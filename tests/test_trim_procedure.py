@@ -99,9 +99,21 @@ def test_gain_outside_the_trim_range_fails():
 
 
 def test_number_of_conversions():
-    convert = converter(bank(11.3), bank(5.8))
-    assert trim_procedure.trim(convert, nominal=True)["conversions"] <= 96
-    assert trim_procedure.trim(convert)["conversions"] <= 150
+    # codes that move take a second pass of transitions at the predicted codes
+    moved = converter(bank(11.3), bank(5.8))
+    assert trim_procedure.trim(moved, nominal=True)["conversions"] <= 192
+    assert trim_procedure.trim(moved)["conversions"] <= 240
+    held = converter(bank(8.1), bank(7.9))
+    assert trim_procedure.trim(held, nominal=True)["conversions"] <= 96
+
+
+def test_second_pass_measures_the_step():
+    # the drawn step is 15% larger than the design step that the first pass assumes, and
+    # the gain at code 8 lies 0.47 drawn steps from two, so only the measured step keeps code 8
+    def drawn(exact):
+        return lambda code: 2 * (1 - 1.15 * trim_procedure.STEP * (code - exact))
+    result = trim_procedure.trim(converter(drawn(7.53), drawn(8.0)), start=(8, 8), nominal=True)
+    assert result["best"] == (8, 8)
 
 
 def test_limit_stops_the_procedure():

@@ -154,6 +154,7 @@ codes follow from the capacitor ratio of the trim, with a step of 0.0808% a code
 | locate | about 44 | each stage 1 threshold by bisection to 0.5 LSB, from the sign of the code difference between bank B at codes 0 and 15, which is large and negative only above the threshold |
 | transitions | about 88 | the input level of 8 code transitions, 6 LSB below and above each threshold, each bracketed within 4 LSB and bisected 9 times, to 1/128 LSB |
 | fit | none | gain errors of both banks, an offset for odd and even codes, a global gain and a residue offset, by least squares |
+| second pass | about 88, only when a code moves | the same transitions at the predicted codes, which give each bank's own trim step; the code nearest two on that line is taken |
 
 Half a trim step is 0.04%. tests/test_trim_procedure.py runs the procedure on an ideal cyclic converter in
 Python with known bank gains above and below two, with and without comparator offsets up to Vref/8 and residue
@@ -171,6 +172,38 @@ thresholds at plus and minus Vref/4 and saves the locate step.
 through `signoff sim` for each conversion with the trim codes and 25 C given as parameters of the run, two at a
 time. At about 3.5 CPU-minutes a conversion this takes about 4 hours. The run folders are kept in
 build/trim_procedure/.
+
+The bench `trim_procedure` (benches/trim_procedure.py) runs the same procedure from the held codes on the
+real-number model of the next section, at tt, 25 C and 3.3 V. The model is parameterised for any pair of trim
+codes from five block runs on the extracted core, two at a time: mdac_gain with both banks at code 0, at code 15
+and at the held codes, mdac_settle and comp_offset. A set trim bit joins its units to Cf, so 1/(gain - 1) of
+each bank, which is Cf over Cs, is interpolated linearly in its own code between the runs at 0 and 15, and so is
+the offset. The run at the held codes gives the transfer parameters and checks the interpolation. Settling and
+thresholds are derived as in the model bench. The noise is left out, because the procedure bisects to
+1/128 LSB and expects a converter that repeats its codes, as adc_dc does. Each conversion is one Icarus run of
+a single DC conversion (a ramp from vin to vin), which takes about 12 ms, so the bisections are run as the
+procedure asks for them. The conversions are listed in conversions.txt of the run folder.
+
+The bench stops with an error when a block run fails or prints no finite residue, when a bank's trim step
+between codes 0 and 15 is outside 0.5 to 2 times the nominal 0.0808%, when the interpolated gain of either bank
+is more than a quarter step (0.02%) from the run at the held codes, or when the procedure refuses its estimate.
+
+| Figure | Meaning |
+|---|---|
+| code_error | larger distance of the chosen codes from the held codes, the figure of the trim_procedure row |
+| best_code_a, best_code_b | codes that the procedure chose |
+| error_a_pct, error_b_pct | gain errors that the procedure measured at the held codes |
+| conversions | conversions that the procedure used |
+| model_code_a, model_code_b | code whose interpolated gain is nearest two, for comparison |
+| step_a_pct, step_b_pct | trim step a code between the runs at 0 and 15 |
+| held_gain_a_diff_pct, held_gain_b_diff_pct | interpolated gain at the held code less that of the held run |
+| held_offset_a_diff_mv, held_offset_b_diff_mv | the same for the offset |
+
+On the extraction of commit 06165e1 (`signoff sim signoff/rajca.toml trim_procedure --corner tt --at temp=25`,
+extracted core) the first pass measured -0.042% (bank A) and -0.023% (bank B) at the held codes and, with the
+design step, moved bank A to code 7. The second pass measured the drawn step, 0.093% a code against the design's
+0.0808%, and kept codes 8 and 7 in 220 conversions, so code_error is 0. The model's bank lines also give 8 and
+7, and the interpolation is within 0.01% of the held run.
 
 ## Model
 
