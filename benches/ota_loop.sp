@@ -21,6 +21,11 @@ xs2 loop vinj=1 iinj=0 sign=-1 swing=0
 xs3 loop vinj=1 iinj=0 sign=-1 swing=0.5
 xs4 loop vinj=1 iinj=0 sign=-1 swing=1
 
+* with the extracted copy in the same circuit, the operating point at ff_cold settled every swing
+* copy near zero output, so each starts from its held level; the bench still checks the level
+.nodeset v(xs0.outp)=1.15 v(xs0.outn)=2.15 v(xs1.outp)=1.4 v(xs1.outn)=1.9 v(xs2.outp)=1.65 v(xs2.outn)=1.65
+.nodeset v(xs3.outp)=1.9 v(xs3.outn)=1.4 v(xs4.outp)=2.15 v(xs4.outn)=1.15
+
 * the drawn core's extraction, for the ota gain in its own wiring
 xe extracted
 

@@ -210,6 +210,15 @@ limit was eased. The last column names the bench, row or run that covers the fin
      - Not fixed yet.
      - the logic testbench, which stops the clock only mid-conversion, and the dvalid_stopped_clock entry of
        signoff/pending
+   * - RV-17
+     - On the extraction the trim moves a bank's gain by 0.093% a code against the design's 0.0808%, so a
+       procedure that turns a measured gain error into codes with the design step took bank A to code 7 from
+       an error of -0.042% at code 8, where code 8 is nearer two.
+     - minor
+     - The production procedure measures again at the codes that it predicts and takes the code nearest two on
+       the line through both measurements, which costs about 88 more conversions when a code moves.
+     - the trim_procedure row on the model at tt, 25 C, and the known-answer test of a drawn step 15% above
+       the design step
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be
