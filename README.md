@@ -21,36 +21,43 @@ and rppd resistors (spice/). The conversion control is synthesisable SystemVeril
 
 ## Results
 
-The table below is from the CI run of a clean clone of commit d17f882 (`bash .ci/run`), whose full table is
-recorded in runs/signoff_table.md. Every analog figure comes from the schematic, because no layout is drawn
-yet. Every row that is built was met except the skew of the summing switches, which is listed in
-signoff/pending with the rows that are not built yet.
+The table below is from the CI run of a clean clone of commit 6f0af01 (`bash .ci/run`), whose full table is
+recorded in runs/signoff_table.md. The MDAC rows (settling, both gains, trim codes, the OTA's DC gain) and
+every conversion simulate the extraction of the drawn core with merged fingers; the other blocks are
+schematics. Every row that is built was met except the skew of the summing switches and the stretch row
+ota_gain, and signoff/pending lists them with the rows that are not built yet.
 
 | Row | Limit | Worst | Unit | Where | From |
 |---|---|---|---|---|---|
-| conversion_typical | at most 1 | 0.858 | LSB | tt vin=0.9548 | schematic |
-| conversion_corners | at most 2 | 0.858 | LSB | tt vin=0.9548 | schematic |
-| power | at most 6 | 3.749 | mW | tt vin=0.1289 | schematic |
-| settling | at most 0.5 | 0.314 | mV | ss_hot | schematic |
-| gain_bank_a | at most 0.1 | 0.0695 | % | ff_cold | schematic |
-| gain_bank_b | at most 0.1 | 0.0672 | % | tt | schematic |
-| trim_codes | at most 0 | 0 | codes | tt, 25 C | schematic |
-| phase_margin | at least 60 | 84.4 | deg | ss_hot | schematic |
-| cm_phase_margin | at least 45 | 84.4 | deg | ss_cold | schematic |
-| ota_gain (stretch) | at least 80 | 80.26 | dB | ss_hot | schematic |
+| conversion_typical | at most 1 | 0.478 | LSB | tt vin=-0.5107 | extracted core |
+| conversion_corners | at most 2 | 0.774 | LSB | ff_cold vin=-0.2563 | extracted core |
+| power | at most 6 | 5.021 | mW | tt vin=0.1289 | extracted core |
+| settling | at most 0.5 | 0.225 | mV | ss_hot | extracted core |
+| gain_bank_a | at most 0.1 | 0.0704 | % | ss_hot | extracted core |
+| gain_bank_b | at most 0.1 | 0.0472 | % | ss_hot | extracted core |
+| trim_codes | at most 0 | 0 | codes | tt, 25 C | extracted core |
+| trim_procedure | at most 0 | 0 | codes | tt, 25 C | model of the extracted core |
+| phase_margin | at least 60 | 74.1 | deg | ss_hot | schematic loop |
+| cm_phase_margin | at least 45 | 84.8 | deg | ss_cold | schematic loop |
+| ota_gain (stretch) | at least 80 | 79.36 | dB | ss_hot | extracted core, missed |
 | comparator_offset | at most 80 | 28.75 | mV | ff_cold sample 5 | schematic |
-| bias_startup | at most 5 | 0.822 | us | ss_hot | schematic |
-| logic_bench | at most 0 | 0 | failures | | RTL |
+| bias_startup | at most 5 | 0.821 | us | ss_hot | schematic |
+| sndr | at least 56 | 60.66 | dB | ss_hot | model of the extracted core |
+| inl (stretch) | at most 1 | 0.328 | LSB | ss_hot | model of the extracted core |
+| logic_bench | at most 0 | 0 | failures | | RTL around the model |
 | logic_reset | at most 0 | 0 | outputs | | RTL |
+| flow_violations | at most 0 | 0 | violations | slow and fast | routed logic |
+| flow_setup_slack | at least 0 | 63.35 | ns | slow | routed logic |
+| flow_hold_slack | at least 0 | 0.123 | ns | fast | routed logic |
 | clock_sum_top_skew | at most 0.1 | 0.393 | ns | ss_hot | schematic, pending |
+| model_match | at most 1 | | LSB | | not built, pending |
 
-The run took 2490 s of wall time and 237.6 CPU-minutes on 8 cores. Outside CI, `make crossings` and
-`make crossings-converter` (runs/crossings.txt, runs/crossings_converter.txt) repeat the block benches at six
-crossings of the supply, temperature and process ranges and convert the eight inputs of conversion_corners at
-ff_hot_low and ss_hot_fast_rc, all within 0.48 LSB. `make trim-mismatch` (runs/trim_mismatch.txt) finds the
-best trim code of each bank for 30 mismatch samples at tt. The strobe trace of one conversion at tt
-(runs/strobe_trace_tt.txt, made by scripts/strobe_trace.py) shows the decision of each phase beside the
-residue it was taken on.
+The run took 2547 s of wall time and 266.6 CPU-minutes on 8 cores. signoff/mdac_core.toml signs off the drawn
+core itself (DRC, LVS, extraction, and core_settling at ss_hot on Magic's own netlist, 0.0047 mV in the
+same run). Outside CI, `make crossings` and `make crossings-converter` (runs/crossings.txt,
+runs/crossings_converter.txt) and `make trim-mismatch` (runs/trim_mismatch.txt) were last run on the
+schematic at d17f882, before the drawn core and the larger OTA currents. The strobe trace of one conversion
+at tt (runs/strobe_trace_tt.txt, made by scripts/strobe_trace.py) is also from the schematic.
 
 ## Layout
 
