@@ -10,4 +10,6 @@ The least unit was sized at the minimum MIM width of 1.14 um on both sides, whic
 
 ## Fix
 
-Not made yet. A unit of 1.14 x 1.15 um (1.311 um2) should clear the rule, and it raises the fixed eight units and the trim step by about 0.9%, which moves the residue gain by about 0.01%. The schematic, the held trim codes and the MDAC rows must change together, so it waits for the next run of trim_search with the drawn core.
+The least unit is 1.14 x 1.15 um (1.311 um2) in spice/mdac_bank.sp and in the drawing. The drawn core is
+clean in the kit's KLayout deck (signoff/mdac_core.toml, CI of 6f0af01), and trim_search on its extraction
+at tt, 25 C chose the held codes 8 and 7 again.
