@@ -71,6 +71,10 @@ save xadc.outp xadc.outn xadc.p1e xadc.p2e xadc.strobe
 * on which the psp models can diverge to nan; a 0.5 ns step limit keeps it
 * from taking the large steps across fast edges that get rejected (0.7 ns
 * still stopped three ff_cold inputs, doc/failures/adc_timestep.md)
+* ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are
+* present; the bridges' edges are breakpoints already, so xtrtol keeps 7, with
+* 38% fewer CPU-seconds and the same code at tt (doc/failures/adc_timestep.md)
+set xtrtol=7
 tran 5n 2540n 0 0.5n
 
 * power of every source over one whole conversion, cycle 0 to cycle 0
