@@ -309,6 +309,21 @@ every configuration in signoff/.
 | `make layout-png` | the layout figure doc/mdac_core_layout.png |
 | `make gate-lengths` | the HV devices with their gate lengths |
 
+## Planted faults
+
+`signoff run` plants each fault of signoff/rajca.toml in a copy of the project and its build, and the fault
+must turn a passing item into a failing one.
+
+| Patch | Slip | Must fail |
+|---|---|---|
+| tests/faults/trim_bit_order.patch | the bank's trim bits wired in reverse order, so code 8 switches the one-unit group | gain_bank_a |
+| tests/faults/trim_msb_polarity.patch | the gates of the p side's bit 3 trim switches swapped, so bank A at code 8 loses eight units on that side and bank B at code 7 gains them | sndr, in `signoff sim signoff/rajca.toml model --corner tt` |
+| tests/faults/output_detour_by_sum.patch | the outp detour riser drawn beside the sump riser, 10 fF of output-to-summing coupling that DRC and LVS do not see | gain_bank_a |
+| tests/faults/dout_early_edge.patch | DOUT registered before the last decision of the conversion is captured | logic_bench |
+
+The model fault moves the model's bank gains to 2.0069 and 1.9923 and its SNDR to 51.5 dB at tt (the same
+command run on a copy with the patch applied, extracted core).
+
 ## Layout of the repository
 
 | Folder | Contents |
