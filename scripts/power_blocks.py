@@ -204,6 +204,13 @@ def main():
         print(f"power_blocks: {error}", file=sys.stderr)
         return 1
     body = deck.split("\n", 1)[1].replace("$ROOT", str(root))
+
+    # klu finds the operating point singular once the 0 V feeds are in (ngspice's own
+    # sparse solver converges on it), so this run does without it
+    body, count = re.subn(r"^(\.option .*) klu$", r"\1", body, count=1, flags=re.MULTILINE)
+    if count != 1:
+        print("power_blocks: adc_dc has no '.option ... klu' line to take klu from", file=sys.stderr)
+        return 1
     deck = f"power_blocks: adc_dc with each block's supply through a 0 V source\n.include {header}\n.include {netlist}\n{body}"
     (work / "run.sp").write_text(deck)
 
