@@ -32,7 +32,7 @@ def logical_lines(text):
 
 
 def instance_words(words):
-    """Nodes and cell of an X line; parameters after the cell are kept apart."""
+    """Nodes, cell and parameters of an X line."""
     end = next((k for k, word in enumerate(words) if "=" in word), len(words))
     if end < 3:
         raise PowerError(f"instance {words[0]} has no nodes")
@@ -46,7 +46,7 @@ def feed_net(supply, cell):
 def split_supplies(text, name=TOP, new_name=SPLIT):
     """The subcircuit with each supply port split into one port for every cell that it feeds.
 
-    Returns the new subcircuit, its ports and the feeds as (supply, cell) in port order.
+    Returns the new subcircuit, the ports of the old one and the feeds as (supply, cell) in port order.
     """
     lines = logical_lines(text)
     starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]

@@ -18,6 +18,7 @@ redundancy, so comparator offsets up to Vref/4 are corrected digitally. The resi
 
 Every analog block is a hand-written SPICE subcircuit on the kit's sg13_hv devices, cap_cmim capacitors
 and rppd resistors (spice/). The conversion control is synthesisable SystemVerilog (rtl/) on the 1.2 V supply.
+The [Rajca datasheet](doc/datasheet.md) describes the macro for its users, with every row's figure and its source.
 
 ## Results
 
@@ -281,7 +282,9 @@ pulse holds it high, so the bench does not stop the clock there.
 
 The project needs the sign-off tool `signoff`, ngspice 45 with Verilator co-simulation (d_cosim), Icarus
 Verilog, Python 3 with KLayout's Python module (for the kit's PCells), and the IHP SG13G2 kit under $PDK_ROOT.
-`make test` installs the Python packages of requirements.txt (pytest, NumPy and gdstk). `.ci/run` installs
+`make test` installs the Python packages of requirements.txt (pytest, NumPy and gdstk). The datasheet plots
+(`make datasheet-plots`) also need matplotlib (`python3 -m pip install matplotlib`), which neither the tests
+nor CI import, and Icarus Verilog. `.ci/run` installs
 through apt whatever of make, g++, pip, ngspice, Verilator and Icarus the machine lacks, and stops with a
 message for a tool that no package serves, such as `signoff` or KLayout's Python module. Only SIGNOFF PASS,
 the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item is on the pending
@@ -308,6 +311,10 @@ every configuration in signoff/.
 | `make extract` | the core's Magic extraction and its copy with merged fingers, in build/extracted/ |
 | `make layout-png` | the layout figure doc/mdac_core_layout.png |
 | `make gate-lengths` | the HV devices with their gate lengths |
+| `make power-blocks` | the power of each block's supplies over one conversion at tt, recorded in runs/power_blocks.txt |
+| `make datasheet-model` | the model bench at ss_hot, whose parameters are recorded in runs/model_ss_hot.txt for the plots |
+| `make datasheet-plots` | the datasheet figures, from that record, the deck of one mdac_settle run at ss_hot and an Icarus run of rajca_ctrl |
+| `make datasheet-table` | the row tables of the datasheet, from runs/signoff_table.md and the configuration |
 
 ## Layout of the repository
 
@@ -323,4 +330,4 @@ every configuration in signoff/.
 | layout/ | the drawing script of the MDAC core |
 | scripts/ | netlist and layout helpers, the strobe trace and the reader of the flow's figures |
 | runs/ | records of make targets outside CI |
-| doc/ | design review table and design failure notes, and the layout figure |
+| doc/ | the datasheet and its figures, the design review table and the design failure notes |
