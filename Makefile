@@ -143,7 +143,7 @@ datasheet-model: rtl extract
 SETTLE_RUN := build/signoff/rajca.sim.mdac_settle/spec/mdac_settle/ss_hot
 
 datasheet-plots:
-	test -f $(SETTLE_RUN)/run.sp || signoff sim $(CONFIG) mdac_settle --corner ss_hot
+	test -f $(SETTLE_RUN)/run.sp || { $(MAKE) extract && signoff sim $(CONFIG) mdac_settle --corner ss_hot; }
 	python3 scripts/datasheet_plots.py --model runs/model_ss_hot.txt --settle $(SETTLE_RUN) --out doc
 
 datasheet-table:

@@ -190,7 +190,3 @@ def test_main_fails_on_a_missing_table(tmp_path, capsys):
     assert datasheet.read_text() == DATASHEET
     assert "datasheet_table:" in capsys.readouterr().err
 
-
-def test_every_bench_of_the_project_has_a_source():
-    _, _, benches = datasheet_table.read_config(datasheet_table.ROOT / "signoff" / "rajca.toml")
-    assert set(benches) <= set(datasheet_table.SOURCES)

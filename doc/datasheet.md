@@ -4,8 +4,8 @@ Rajca is a 10-bit, 500 kS/s cyclic analog-to-digital converter for sensor-interf
 converts a differential input of plus or minus 1.0 V with a single switched-capacitor multiplying DAC (MDAC),
 which resolves 1.5 bits a half cycle with two comparators at plus and minus Vref/4. The nine decisions of a
 conversion are added with one bit of overlap, so comparator offsets up to Vref/4 (250 mV) are corrected
-digitally. The residue gain of two is set by a 4-bit capacitor trim on each of the MDAC's two capacitor
-banks, chosen once at production test and then held.
+digitally. The residue gain of two is set by a 4-bit capacitor trim on each of the MDAC's two capacitor banks,
+chosen once at production test and then held.
 
 The macro contains the analog part (the MDAC core, two comparators, the reference ladder, a constant-gm bias,
 the clock generator, the switch drivers and 14 level shifters) on the 3.3 V devices of the PDK, and the
@@ -27,13 +27,13 @@ schematics, and rajca_ctrl as a routed block of the OpenROAD flow, so the macro 
 | CLK frequency | | 6 | | MHz |
 | Sample rate | | 500 | | kS/s |
 
-VCM is made on chip at the midpoint of the reference ladder. The input is verified through a source
-resistance of 1 kohm on each side and the clock with 1 ns edges. Larger source resistances were not simulated.
+VCM is made on chip at the midpoint of the reference ladder. The input is verified through a source resistance
+of 1 kohm on each side and the clock with 1 ns edges. Larger source resistances were not simulated.
 
-Every figure below comes from one of four corners. Fast transistors at 125 C lie inside the specified
-range but outside these corners, and the shortest bench of each block was last run there on the schematic
-of d17f882 (`make crossings`), before the MDAC core was drawn and its OTA currents raised. The bias current
-was 6 to 13% above its 14 uA bound at the hot crossings of that run.
+Every figure below comes from one of four corners. Fast transistors at 125 C lie inside the specified range
+but outside these corners, and the shortest bench of each block was last run there on the schematic of d17f882
+(`make crossings`), before the MDAC core was drawn and its OTA currents raised. The bias current was 6 to 13%
+above its 14 uA bound at the hot crossings of that run.
 
 | Corner | Process | AVDD (V) | DVDD (V) | Temperature (C) | Resistors, capacitors |
 |---|---|---|---|---|---|
@@ -65,23 +65,23 @@ The output code is
 
     DOUT = 512 + sum over k = 1..9 of D(k) * 2^(9-k),   D(k) in {-1, 0, +1},
 
-clamped to 1..1023. Ideally DOUT = 512 + round(vin / LSB), with vin = VINP - VINN and
-LSB = Vref / 512 = 1.953 mV, so 0 V converts to 512. An input beyond full scale converts to 1 or 1023, and
-the conversion after it is not disturbed, because every conversion starts from a reset OTA.
+clamped to 1..1023. Ideally DOUT = 512 + round(vin / LSB), with vin = VINP - VINN and LSB = Vref / 512 = 1.953
+mV, so 0 V converts to 512. An input beyond full scale converts to 1 or 1023, and the conversion after it is
+not disturbed, because every conversion starts from a reset OTA.
 
 ![Transfer and INL](datasheet_transfer.png)
 
-*Transfer curve and end-point INL of the model at ss_hot over a ramp from -1.05 to +1.05 V at 16
-conversions a code. Model parameters from `signoff sim signoff/rajca.toml model --corner ss_hot` at 410a72a
-(block runs of the extracted MDAC core with schematic neighbours), model rerun by `make datasheet-plots`.*
+*Transfer curve and end-point INL of the model at ss_hot over a ramp from -1.05 to +1.05 V at 16 conversions a
+code. Model parameters from `signoff sim signoff/rajca.toml model --corner ss_hot` at 410a72a (block runs of
+the extracted MDAC core with schematic neighbours), model rerun by `make datasheet-plots`.*
 
 ## Timing
 
-A conversion takes 12 CLK cycles. Phase 1 is the high half of CLK and phase 2 the low half, and each is
-83.3 ns less the non-overlap gap of the clock generator. Bank A tracks the input from the start of cycle 0
-until the end of phase 7.1, where its top plates open and the input is sampled. In phase 7.2 the sample is
-transferred to bank B. From cycle 8 on, bank B amplifies the residue in phase 1 and bank A in phase 2, and
-the comparators decide at the end of every phase from 7.2 to 11.2.
+A conversion takes 12 CLK cycles. Phase 1 is the high half of CLK and phase 2 the low half, and each is 83.3
+ns less the non-overlap gap of the clock generator. Bank A tracks the input from the start of cycle 0 until
+the end of phase 7.1, where its top plates open and the input is sampled. In phase 7.2 the sample is
+transferred to bank B. From cycle 8 on, bank B amplifies the residue in phase 1 and bank A in phase 2, and the
+comparators decide at the end of every phase from 7.2 to 11.2.
 
 rajca_ctrl sets the mode signals (track1_n, track2_n, xfer2, conv1, conv2) half a cycle before the phase that
 they qualify, so they have passed the level shifters before that phase starts. DOUT, DVALID and RAW are
@@ -90,8 +90,8 @@ registered on the rising CLK edge that starts cycle 1 of the next conversion.
 ![Conversion timing](datasheet_timing.png)
 
 *The 12-cycle conversion, from a run of rajca_ctrl in Icarus (RTL of 410a72a, testbench
-scripts/ctrl_timing_tb.sv, `make datasheet-plots`). Cycle numbers are on top, and D1 to D9 mark the phase
-ends at which the decisions are taken.*
+scripts/ctrl_timing_tb.sv, `make datasheet-plots`). Cycle numbers are on top, and D1 to D9 mark the phase ends
+at which the decisions are taken.*
 
 | Parameter | Value |
 |---|---|
@@ -104,11 +104,10 @@ ends at which the decisions are taken.*
 | DVALID | high for one CLK cycle from that edge |
 | Output timing | valid 10 ns before the next CLK edge of either polarity into 50 fF (flow constraint) |
 
-RST_N is asserted asynchronously and released through a two-stage synchroniser on rising CLK edges.
-DVALID is low while RST_N is asserted and stays low until the first whole conversion after reset has
-finished. The clock must not be stopped while DVALID is high, because the registered pulse then stays high
-until the clock runs again. A stop in mid-conversion is covered by the logic testbench, which sees DVALID
-low during the stop.
+RST_N is asserted asynchronously and released through a two-stage synchroniser on rising CLK edges. DVALID is
+low while RST_N is asserted and stays low until the first whole conversion after reset has finished. The clock
+must not be stopped while DVALID is high, because the registered pulse then stays high until the clock runs
+again. A stop in mid-conversion is covered by the logic testbench, which sees DVALID low during the stop.
 
 ## Performance
 
@@ -116,8 +115,8 @@ The tables below list every row of the specification and of the project as `sign
 comes from the model (the real-number model in Icarus, with parameters from block runs of the extracted MDAC
 core), from the schematic, from the extracted MDAC core with its neighbours as schematics, from RTL, or from
 the OpenROAD flow. The whole-converter rows (adc_dc) simulate every analog block as transistors, with
-rajca_ctrl co-simulated from its RTL. Corner "no corner" marks a bench that simulates RTL or runs the flow at its own
-Liberty corners (slow 1.08 V and 125 C, fast 1.32 V and -40 C). Stretch rows gate nothing.
+rajca_ctrl co-simulated from its RTL. Corner "no corner" marks a bench that simulates RTL or runs the flow at
+its own Liberty corners (slow 1.08 V and 125 C, fast 1.32 V and -40 C). Stretch rows gate nothing.
 
 <!-- generated by scripts/datasheet_table.py (make datasheet-table) from runs/signoff_table.md, signoff/rajca.limits.toml and signoff/rajca.toml; edit those, not this part -->
 Rows of the specification:
@@ -181,15 +180,15 @@ Rows of the project:
 <!-- end of the part generated by scripts/datasheet_table.py -->
 
 Three rows are open. model_match (the model against the transistors on the inputs of conversion_corners) has
-no bench yet. clock_sum_top_skew misses its 0.1 ns at every corner, and the stretch row ota_gain reaches
-79.36 dB at ss_hot against 80 dB. The adc_dc deck has changed since the CI of 6f0af01 in its time-step
-control only (410a72a).
+no bench yet. clock_sum_top_skew misses its 0.1 ns at every corner, and the stretch row ota_gain reaches 79.36
+dB at ss_hot against 80 dB. The adc_dc deck has changed since the CI of 6f0af01 in its time-step control only
+(410a72a).
 
 ![Spectrum](datasheet_spectrum.png)
 
-*Spectrum of the model's coherent -1 dBFS sine at ss_hot, 4096 samples with 401 cycles, no window. Same
-model run as the transfer curve (parameters from `signoff sim signoff/rajca.toml model --corner ss_hot` at
-410a72a, rerun by `make datasheet-plots`).*
+*Spectrum of the model's coherent -1 dBFS sine at ss_hot, 4096 samples with 401 cycles, no window. Same model
+run as the transfer curve (parameters from `signoff sim signoff/rajca.toml model --corner ss_hot` at 410a72a,
+rerun by `make datasheet-plots`).*
 
 ![MDAC settling](datasheet_settling.png)
 
@@ -200,11 +199,11 @@ distance from the value at the end of the phase, with the 70 ns point and the 0.
 
 ### Offsets and model parameters
 
-No offset is trimmed, so the offsets below are those of the untrimmed converter. They are the parameters
-that the model bench derives from its block runs at ss_hot, the worst corner of the last CI
-(`signoff sim signoff/rajca.toml model --corner ss_hot` at 410a72a, recorded in runs/model_ss_hot.txt).
-Output offsets are differential at the OTA output. The comparator trip offsets are those of the schematic
-without mismatch, found by bisection to 0.5 mV.
+No offset is trimmed, so the offsets below are those of the untrimmed converter. They are the parameters that
+the model bench derives from its block runs at ss_hot, the worst corner of the last CI (`signoff sim
+signoff/rajca.toml model --corner ss_hot` at 410a72a, recorded in runs/model_ss_hot.txt). Output offsets are
+differential at the OTA output. The comparator trip offsets are those of the schematic without mismatch, found
+by bisection to 0.5 mV.
 
 | Parameter | Value | Block run |
 |---|---|---|
@@ -219,28 +218,27 @@ without mismatch, found by bisection to 0.5 mV.
 | Fraction of a step left after 70 ns | 1.13e-4 | mdac_settle |
 | Input-referred noise, estimate | 148 uV rms (0.076 LSB) | .noise of the MDAC core |
 
-The bank offsets are taken from residues at D = +1 only, so they carry the OTA's finite-gain error on the
-DAC term as well. With mismatch, the largest comparator trip offset over 30 fixed-seed samples at each corner
-is 28.75 mV (ff_cold, sample 5, schematic, CI of 6f0af01), well inside the 250 mV that the redundancy
-corrects.
+The bank offsets are taken from residues at D = +1 only, so they carry the OTA's finite-gain error on the DAC
+term as well. With mismatch, the largest comparator trip offset over 30 fixed-seed samples at each corner is
+28.75 mV (ff_cold, sample 5, schematic, CI of 6f0af01), well inside the 250 mV that the redundancy corrects.
 
 ### Noise
 
-The noise figure is an estimate from a .noise analysis, because ngspice has no periodic noise analysis and
-its devices are silent in transient. The drawn MDAC core in its amplify configuration, with bank B sampling,
-gives 257 uV rms of differential output noise from 1 kHz to 10 GHz at ss_hot (the .noise block run of the
-model bench at ss_hot, 410a72a). Every residue carries this noise, and residue k reaches the input through a gain of 2^k, so the
-input-referred noise is the output noise divided by the square root of 3, which is 148 uV rms. The estimate
-leaves out the transfer phase, the kT/C noise of the tracking bank and the comparators. The model adds it to
-every sample, so the SNDR of the sndr row includes it.
+The noise figure is an estimate from a .noise analysis, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The drawn MDAC core in its amplify configuration, with bank B sampling, gives
+257 uV rms of differential output noise from 1 kHz to 10 GHz at ss_hot (the .noise block run of the model
+bench at ss_hot, 410a72a). Every residue carries this noise, and residue k reaches the input through a gain of
+2^k, so the input-referred noise is the output noise divided by the square root of 3, which is 148 uV rms. The
+estimate leaves out the transfer phase, the kT/C noise of the tracking bank and the comparators. The model
+adds it to every sample, so the SNDR of the sndr row includes it.
 
 ### Power by block
 
-Average power of each block over one whole conversion at tt, 3.3 V and 27 C, with vin = 0.1289 V. Each
-block's supply pins are fed through their own 0 V sources in an otherwise unchanged whole-converter run
-(`make power-blocks` at cc4ee28, recorded in runs/power_blocks.txt, extracted MDAC core, other blocks
-schematic). The reference column is the power that VREFP and VREFN deliver together. VREFN takes current
-back from the ladder and the DAC, so its own share is negative.
+Average power of each block over one whole conversion at tt, 3.3 V and 27 C, with vin = 0.1289 V. Each block's
+supply pins are fed through their own 0 V sources in an otherwise unchanged whole-converter run (`make
+power-blocks` at cc4ee28, recorded in runs/power_blocks.txt, extracted MDAC core, other blocks schematic). The
+reference column is the power that VREFP and VREFN deliver together. VREFN takes current back from the ladder
+and the DAC, so its own share is negative.
 
 | Block | AVDD (uW) | DVDD (uW) | Reference (uW) | Total (uW) |
 |---|---|---|---|---|
@@ -253,21 +251,21 @@ back from the ladder and the DAC, so its own share is negative.
 | ref_ladder | | | 6.7 | 6.7 |
 | all blocks | 5020.7 | 0.14 | 7.7 | 5028.5 |
 
-The sources of the run deliver 5029.9 uW in all. The 1.4 uW beyond the blocks come from the input and
-clock sources and are lost in the source resistors. The control logic is co-simulated as RTL and draws no
-power in the run. The power row of the specification (5.021 mW, CI of 6f0af01) differs by 0.2%. This run
-has the time-step control of 410a72a and uses ngspice's own sparse solver, because KLU finds the operating
-point singular with the 0 V sources in.
+The sources of the run deliver 5029.9 uW in all. The 1.4 uW beyond the blocks are the share of the input and
+clock sources and the loss in the source resistors of the reference. The control logic is co-simulated as RTL
+and draws no power in the run. The power row of the specification (5.021 mW, CI of 6f0af01) differs by 0.2%.
+This run has the time-step control of 410a72a and uses ngspice's own sparse solver, because KLU finds the
+operating point singular with the 0 V sources in.
 
 ## Production trim
 
 The trim codes are chosen once for each part at production test, at 25 C and AVDD = 3.3 V, and then held on
-TRIM_A and TRIM_B across supply and temperature. The procedure (scripts/trim_procedure.py) needs only what
-a tester has: it sets both trim codes, applies a DC differential input and reads DOUT. A gain error of a bank
+TRIM_A and TRIM_B across supply and temperature. The procedure (scripts/trim_procedure.py) needs only what a
+tester has: it sets both trim codes, applies a DC differential input and reads DOUT. A gain error of a bank
 shows as a step in the codes at a comparator threshold. The step of bank B is weighted twice at the stage 1
 thresholds (plus and minus Vref/4 at the input), and that of bank A at the stage 2 thresholds (plus and minus
-Vref/8). The procedure measures code transition levels on both sides of these four thresholds, fits a model
-of the cyclic conversion to them, and turns each bank's gain error into a code.
+Vref/8). The procedure measures code transition levels on both sides of these four thresholds, fits a model of
+the cyclic conversion to them, and turns each bank's gain error into a code.
 
 | Step | Conversions | What the tester does |
 |---|---|---|
@@ -276,40 +274,37 @@ of the cyclic conversion to them, and turns each bank's gain error into a code.
 | fit | none | gain errors of both banks, by least squares |
 | second pass | about 88, only when a code moves | the same transitions at the predicted codes, which give each bank's own trim step |
 
-The DC source must therefore be settable in steps of about 15 uV (1/128 LSB). The procedure
-stops with an error instead of choosing codes when a conversion is missing or more than 32 LSB from ideal,
-when codes fall as the input rises, when the transitions do not fit the model within 0.25 LSB, or when a bank
-needs a code outside 0 to 15. One code moves the gain by 0.0808% in the design and by 0.093% on the drawn
-core. Code 0 gives +0.66% and code 15 gives -0.56%, and the held codes of this design are 8 (bank A) and 7
-(bank B).
+The DC source must therefore be settable in steps of about 15 uV (1/128 LSB). The procedure stops with an
+error instead of choosing codes when a conversion is missing or more than 32 LSB from ideal, when codes fall
+as the input rises, when the transitions do not fit the model within 0.25 LSB, or when a bank needs a code
+outside 0 to 15. One code moves the gain by 0.0808% in the design and by 0.093% on the drawn core. Code 0
+gives +0.66% and code 15 gives -0.56%, and the held codes of this design are 8 (bank A) and 7 (bank B).
 
-The procedure expects a converter that repeats its codes. It has been run only on noiseless simulations.
-On the model of the extracted core at tt and 25 C it keeps the held codes (trim_procedure row, CI of 6f0af01),
-and on the extraction of 06165e1 it did so in 220 conversions. On silicon the noise above makes codes near a
+The procedure expects a converter that repeats its codes. It has been run only on noiseless simulations. On
+the model of the extracted core at tt and 25 C it keeps the held codes (trim_procedure row, CI of 6f0af01),
+and on the extraction of 06165e1 it did so in 220 conversions. On silicon, noise makes the codes near a
 transition vary, and the procedure does not yet repeat conversions to average it. The same procedure on the
 transistor converter (`make trim-procedure`, about 130 conversions) has not been run in full.
 
 ## Supply voltage and gate oxide
 
-The analog blocks use the thick-oxide sg13_hv transistors of the PDK. The SG13G2 Process Specification
-(Rev. 1.2, section 2.4, HV-NMOS, and section 2.5, HV-PMOS) rates them for a gate-source voltage of at most
-3.3 V at 27 C, at gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every HV device whose gate can
-see the full AVDD has at least that length. `make gate-lengths` on the schematic of 410a72a lists 785 HV
-devices, and the 28 shorter ones (0.45 um) are the input NMOS of the level shifters, whose gates swing to
-DVDD only.
+The analog blocks use the thick-oxide sg13_hv transistors of the PDK. The SG13G2 Process Specification (Rev.
+1.2, section 2.4, HV-NMOS, and section 2.5, HV-PMOS) rates them for a gate-source voltage of at most 3.3 V at
+27 C, at gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every HV device whose gate can see the full
+AVDD has at least that length. `make gate-lengths` on the schematic of 410a72a lists 785 HV devices, and the
+28 shorter ones (0.45 um) are the input NMOS of the level shifters, whose gates swing to DVDD only.
 
-At AVDD = 3.6 V, the top of the specified range, these gates see 0.3 V more than the rating. The converter
-meets its rows there in simulation (ff_cold), but the process specification gives no rating above 3.3 V and
-no lifetime was estimated, so operation above 3.3 V is outside the device rating.
+At AVDD = 3.6 V, the top of the specified range, these gates see 0.3 V more than the rating. The converter was
+simulated there (ff_cold), but the process specification gives no rating above 3.3 V and no lifetime was
+estimated, so operation above 3.3 V is outside the device rating.
 
 ## Layout
 
 ![MDAC core layout](mdac_core_layout.png)
 
-*The drawn MDAC core (layout), from `make layout-png` at a2780ed, the last commit that changed the
-drawing.*
+*The drawn MDAC core (layout), from `make layout-png` at a2780ed, the last commit that changed the drawing.*
 
-The MDAC core measures 500 x 425 um. The OTA lies under the two capacitor banks, which mirror each other
-about its input axis, with the CMFB to its right and the idle switches between the banks. It is DRC clean
-with the PDK's KLayout deck and matches its schematic in LVS (364 devices, CI of 6f0af01). Every bench that
-contains the core simulates its Magic extraction, with each transistor's fingers merged into one device.
+The MDAC core measures 500 x 425 um. The OTA lies under the two capacitor banks, which mirror each other about
+its input axis, with the CMFB to its right and the idle switches between the banks. It is DRC clean with the
+PDK's KLayout deck and matches its schematic in LVS (364 devices, CI of 6f0af01). Every bench that contains
+the core simulates its Magic extraction, with each transistor's fingers merged into one device.
