@@ -189,4 +189,3 @@ def test_main_fails_on_a_missing_table(tmp_path, capsys):
                                  str(datasheet)]) == 1
     assert datasheet.read_text() == DATASHEET
     assert "datasheet_table:" in capsys.readouterr().err
-
