@@ -219,6 +219,31 @@ limit was eased. The last column names the bench, row or run that covers the fin
        the line through both measurements, which costs about 88 more conversions when a code moves.
      - the trim_procedure row on the model at tt, 25 C, and the known-answer test of a drawn step 15% above
        the design step
+   * - RV-18
+     - The SG13G2 Process Specification (sections 2.4 and 2.5) rates the sg13_hv transistors for a gate-source
+       voltage of at most 3.3 V at 27 C, while the specification's supply range reaches 3.6 V, where every gate
+       that swings to AVDD sees 0.3 V above that rating.
+     - serious
+     - None within the PDK, which has no thicker oxide. Every HV device whose gate swings to AVDD has at
+       least the rated gate length, and the datasheet states that operation above 3.3 V lies outside the
+       device rating and that no lifetime was estimated.
+     - make gate-lengths (785 HV devices, the 28 shorter ones swing to DVDD only) and the datasheet's
+       supply note; the ff_cold rows simulate 3.6 V
+   * - RV-19
+     - The production trim bisects code transitions to 1/128 LSB from single conversions. The .noise
+       estimate gives 0.076 LSB rms at the input (ss_hot), so on silicon each bisection step near a
+       transition can go the wrong way, which the procedure takes as exact. How far that moves the fitted
+       gain errors against the 0.093% trim step is not analysed.
+     - minor
+     - Not fixed yet. The procedure would repeat each conversion near a transition and take the median.
+     - the trim_procedure row and make trim-procedure run on noiseless simulations only; the datasheet
+       states the limit
+   * - RV-20
+     - The power of each block differs from the plan's budget: the MDAC core draws 4.32 mW against 3.3 mW
+       after the OTA currents were raised for the extracted settling, and the bias 0.20 mW against 0.35 mW.
+     - minor
+     - None needed. The total of 5.03 mW meets the 6 mW limit at tt.
+     - make power-blocks (runs/power_blocks.txt) and the power row
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be
