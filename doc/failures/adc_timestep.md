@@ -39,3 +39,23 @@ In the CI run of afea355, ff_cold at -0.5107 V stopped again, at 2.27 us with th
 ## 0.5 ns in every MDAC and converter deck
 
 The held trim 8/7 stopped the ff_cold runs of mdac_gain and mdac_settle at 0.27 us with their 1 ns step, and the clean-clone run of 78e75e6 stopped two ff_cold conversions (-0.7421 V at 0.94 us and one more). adc_dc, mdac_gain and mdac_settle now limit the step to 0.5 ns. With it, ff_cold at -0.7421 V converted to 132 (0.045 LSB, strobe shift 18.5 mV), and a conversion at tt took 4163 time points per simulated microsecond and 206 CPU-seconds on a loaded machine (`signoff sim signoff/rajca.toml adc_dc`, schematic). Whether all 34 runs finish is shown by the CI run of the commit that made this change.
+
+## trtol with the co-simulated logic
+
+Because the deck holds XSPICE devices (the bridges and d_cosim), ngspice lowers trtol from 7 to 1 for the
+whole circuit, and `set xtrtol` would raise it again. This was tried to save CPU time, on the schematic
+neighbours and the extracted core of 410a72a, one thread a run, with the deck's reltol 1e-3 unless named.
+
+| Setting | Time points per us (tt, -0.9613 V) | Codes | Stops |
+|---|---|---|---|
+| trtol 1, as kept | 4113 | ff_cold -0.2563 V: 380 | none in any CI since the 0.5 ns limit |
+| xtrtol 7 | 2613 | ff_cold -0.2563 V: 381 | tt 0.2477 and 0.4831 V at 180.6 ns |
+| xtrtol 7, breakpoints for 8 ns after every CLK edge | 3987 | ff_cold -0.2563 V: 380 | none of three |
+| xtrtol 7, 1 ns step limit | | | tt -0.9613 V at 513 ns |
+| xtrtol 3 | 3117 | ff_cold -0.2563 V: 381, -0.5107 V: 250 | none of 30 (all of tt, ss_cold, ss_hot, four of ff_cold) |
+| reltol 1e-4, xtrtol 7 (reference) | 9293 | ff_cold -0.2563 V: 380 | |
+
+Every other input gave the same code under every setting. The reference run agrees with trtol 1, and xtrtol 3
+and 7 moved the ff_cold code by one, so the looser control costs accuracy at an input that lies near a code
+edge, while the model_match row needs the transistor codes within 1 LSB of the model. The breakpoints that keep
+7 from stopping also take back its saving. The deck keeps trtol 1.
