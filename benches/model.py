@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import subprocess
 import sys
@@ -8,6 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from command_bench import OUTSIDE_SIGNOFF, BenchError, deck, read_figures, signoff_files, simulate  # noqa: E402
 
 WORKERS = 3
 VREF = 1.0
@@ -18,25 +20,6 @@ LEVEL_DBFS = -1.0
 RAMP_SPAN = 1.05
 RAMP_PER_CODE = 16
 SEED = 20461
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(Exception):
-    pass
-
-
-def read_figures(text):
-    """Every 'name = number' line of a log; names that repeat keep the last value."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return figures
 
 
 def required(figures, names, run):
@@ -47,28 +30,6 @@ def required(figures, names, run):
             raise BenchError(f"{run} printed no finite {name}")
         values[name] = value
     return values
-
-
-def deck(template, title, header, netlist, root, prints=""):
-    """A bench deck made runnable on its own: corner header and cells, one thread, extra figures printed."""
-    body = template.split("\n", 1)[1]
-    body = body.replace("$ROOT", str(root))
-    body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
-    if prints:
-        body, count = re.subn(r"^\.endc$", f"{prints}\n.endc", body, count=1, flags=re.MULTILINE)
-        if count != 1:
-            raise BenchError(f"no .endc line in the deck of {title}")
-    return f"model: {title}\n.include {header}\n.include {netlist}\n{body}"
-
-
-def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, check=False)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    failed = run.returncode != 0 or "Timestep too small" in log
-    return failed, run.stdout
 
 
 # block runs and their parameters
@@ -170,30 +131,41 @@ def noise_parameter(figures):
     return {"noise_rms": out_uv * 1e-6 / math.sqrt(3)}
 
 
-def block_runs(root, header, netlist, work):
-    runs = {
-        "mdac_gain": deck((root / "benches" / "mdac_gain.sp").read_text(), "mdac_gain at the held codes",
+def block_decks(root, header, netlist, noise=True):
+    decks = {
+        "mdac_gain": deck((root / "benches" / "mdac_gain.sp").read_text(), "model: mdac_gain at the held codes",
                           header, netlist, root, "print x1 b1 a1 x2 b2 a2 b3 a3 b4"),
-        "mdac_settle": deck((root / "benches" / "mdac_settle.sp").read_text(), "mdac_settle",
+        "mdac_settle": deck((root / "benches" / "mdac_settle.sp").read_text(), "model: mdac_settle",
                             header, netlist, root, "print held early final"),
-        "comp_offset": deck((root / "benches" / "comp_offset.sp").read_text(), "comparator trip points",
+        "comp_offset": deck((root / "benches" / "comp_offset.sp").read_text(), "model: comparator trip points",
                             header, netlist, root),
-        "noise": noise_deck((root / "benches" / "ota_loop.sp").read_text(), header, netlist, root),
     }
-    with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip(runs, pool.map(lambda item: simulate(work / item[0], item[1]), runs.items())))
+    if noise:
+        decks["noise"] = noise_deck((root / "benches" / "ota_loop.sp").read_text(), header, netlist, root)
+    return decks
 
-    for name, (failed, _) in results.items():
-        if failed:
+
+def block_parameters(results, work):
+    """Model parameters from the runs of block_decks, each a command_bench.Run; the noise only if it was run."""
+    for name, run in results.items():
+        if run.failed:
             raise BenchError(f"the {name} run failed, see {work / name / 'run.log'}")
-    figures = {name: read_figures(log) for name, (_, log) in results.items()}
+    figures = {name: read_figures(run.log) for name, run in results.items()}
 
     parameters, fit_v = gain_parameters(figures["mdac_gain"])
     parameters.update(settle_parameter(figures["mdac_settle"]))
     parameters.update(threshold_parameters(figures["comp_offset"]))
-    parameters.update(noise_parameter(figures["noise"]))
+    if "noise" in figures:
+        parameters.update(noise_parameter(figures["noise"]))
     parameters["vref"] = VREF
     return parameters, fit_v
+
+
+def block_runs(root, header, netlist, work):
+    decks = block_decks(root, header, netlist)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = dict(zip(decks, pool.map(lambda item: simulate(work / item[0], item[1]), decks.items())))
+    return block_parameters(results, work)
 
 
 # measurements on the codes
@@ -267,13 +239,10 @@ def run_model(binary, parameters, stimulus):
 
 def main():
     root = Path.cwd()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
-        return 2
+    files = signoff_files("model")
+    if files is None:
+        return OUTSIDE_SIGNOFF
+    header, netlist, work = files
 
     try:
         parameters, fit_v = block_runs(root, header, netlist, work)

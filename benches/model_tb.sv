@@ -18,6 +18,8 @@ module model_tb;
     real   amplitude, cycles, samples, start, stop;
     int    conversions, seen = 0, file;
     real   frequency, slope, t_start;
+    real   levels[];
+    int    level = 0;
 
     rajca_ctrl ctrl (.*);
     rajca_model model (.*);
@@ -30,8 +32,17 @@ module model_tb;
         t = $realtime + TCLK / 2 - t_start;
         if (stimulus == "sine")
             vin <= amplitude * $sin(2.0 * PI * frequency * t + 0.3);
-        else
+        else if (stimulus == "ramp")
             vin <= start + slope * t;
+    end
+
+    // the model reads vin only on the edge that ends phase 7.1, so the next
+    // level follows once the transfer that carries the sample has ended
+    always @(posedge clk) begin
+        if (stimulus == "levels" && xfer2 === 1'b1 && level + 1 < conversions) begin
+            level++;
+            vin <= levels[level];
+        end
     end
 
     always @(posedge clk) begin
@@ -57,6 +68,16 @@ module model_tb;
         end else if (stimulus == "ramp") begin
             if (!$value$plusargs("start=%f", start)) $fatal(1, "model_tb: no +start");
             if (!$value$plusargs("stop=%f", stop)) $fatal(1, "model_tb: no +stop");
+        end else if (stimulus == "levels") begin
+            // one DC level a conversion, +level0 to +levelN-1
+            levels = new[conversions];
+            foreach (levels[k]) begin
+                real value;
+                if (!$value$plusargs($sformatf("level%0d=%%f", k), value))
+                    $fatal(1, "model_tb: no +level%0d", k);
+                levels[k] = value;
+            end
+            vin = levels[0];
         end else begin
             $fatal(1, "model_tb: unknown stimulus %s", stimulus);
         end

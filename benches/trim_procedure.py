@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 import importlib.util
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from command_bench import OUTSIDE_SIGNOFF, BenchError, deck, read_figures, signoff_files, simulate  # noqa: E402
 
 
 def load(name, path):
@@ -18,7 +19,6 @@ def load(name, path):
 # the script shares this file's name, so both are loaded from their paths
 model = load("model", ROOT / "benches" / "model.py")
 procedure = load("trim_procedure_script", ROOT / "scripts" / "trim_procedure.py")
-BenchError = model.BenchError
 
 WORKERS = 2
 END_CODES = (0, 15)
@@ -33,7 +33,8 @@ def code_deck(template, codes, header, netlist, root):
     if HELD_INCLUDE not in template:
         raise BenchError("mdac_gain.sp no longer includes the held trim codes")
     body = template.replace(HELD_INCLUDE, f".param trim_a={codes[0]} trim_b={codes[1]}")
-    return model.deck(body, f"mdac_gain at codes {codes[0]} and {codes[1]}", header, netlist, root, GAIN_PRINTS)
+    return deck(body, f"trim_procedure: mdac_gain at codes {codes[0]} and {codes[1]}", header, netlist, root,
+                GAIN_PRINTS)
 
 
 # bank gain and offset against the trim code
@@ -113,18 +114,19 @@ def block_runs(root, header, netlist, work, held):
     template = (root / "benches" / "mdac_gain.sp").read_text()
     gain_runs = {f"mdac_gain_{code:02d}": (code, code) for code in END_CODES}
     runs = {name: code_deck(template, codes, header, netlist, root) for name, codes in gain_runs.items()}
-    runs["mdac_gain_held"] = model.deck(template, "mdac_gain at the held codes", header, netlist, root, GAIN_PRINTS)
-    runs["mdac_settle"] = model.deck((root / "benches" / "mdac_settle.sp").read_text(), "mdac_settle",
-                                     header, netlist, root, "print held early final")
-    runs["comp_offset"] = model.deck((root / "benches" / "comp_offset.sp").read_text(), "comparator trip points",
-                                     header, netlist, root)
+    runs["mdac_gain_held"] = deck(template, "trim_procedure: mdac_gain at the held codes", header, netlist, root,
+                                  GAIN_PRINTS)
+    runs["mdac_settle"] = deck((root / "benches" / "mdac_settle.sp").read_text(), "trim_procedure: mdac_settle",
+                               header, netlist, root, "print held early final")
+    runs["comp_offset"] = deck((root / "benches" / "comp_offset.sp").read_text(),
+                               "trim_procedure: comparator trip points", header, netlist, root)
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip(runs, pool.map(lambda item: model.simulate(work / item[0], item[1]), runs.items())))
+        results = dict(zip(runs, pool.map(lambda item: simulate(work / item[0], item[1]), runs.items())))
 
-    for name, (failed, _) in results.items():
-        if failed:
+    for name, run in results.items():
+        if run.failed:
             raise BenchError(f"the {name} run failed, see {work / name / 'run.log'}")
-    figures = {name: model.read_figures(log) for name, (_, log) in results.items()}
+    figures = {name: read_figures(run.log) for name, run in results.items()}
 
     ends = []
     for name, codes in gain_runs.items():
@@ -175,13 +177,10 @@ def read_code(codes):
 
 def main():
     root = Path.cwd()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"trim_procedure: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
-        return 2
+    files = signoff_files("trim_procedure")
+    if files is None:
+        return OUTSIDE_SIGNOFF
+    header, netlist, work = files
 
     try:
         held = procedure.held_codes((root / "spice" / "trim_held.sp").read_text())

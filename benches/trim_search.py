@@ -2,30 +2,18 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import command_bench  # noqa: E402
+from command_bench import OUTSIDE_SIGNOFF, read_figures, signoff_files, simulate  # noqa: E402
+
 CODES = range(16)
 WORKERS = int(os.environ.get("TRIM_SEARCH_WORKERS", "4"))
 STEP_PCT = 0.0808
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 HELD = re.compile(r"^\s*\.param\s+trim_a\s*=\s*(\d+)\s+trim_b\s*=\s*(\d+)\s*$", re.MULTILINE)
-
-
-def read_figures(text):
-    """Every 'name = number' line of a simulator log; names that repeat keep the last value."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return figures
 
 
 def best_code(errors):
@@ -55,11 +43,8 @@ def code_error(best, held):
 
 def deck(template, code, header, netlist, root, code_b=None):
     code_b = code if code_b is None else code_b
-    body = template.split("\n", 1)[1]
-    body = body.replace(".include $ROOT/spice/trim_held.sp", f".param trim_a={code} trim_b={code_b}")
-    body = body.replace("$ROOT", str(root))
-    body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
-    return f"trim_search codes {code} {code_b}\n.include {header}\n.include {netlist}\n{body}"
+    template = template.replace(".include $ROOT/spice/trim_held.sp", f".param trim_a={code} trim_b={code_b}")
+    return command_bench.deck(template, f"trim_search codes {code} {code_b}", header, netlist, root)
 
 
 def end_point_error(figures, bank):
@@ -89,25 +74,15 @@ def interpolated_code(first, second):
     return round(code_1 + error_1 / step), step
 
 
-def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, check=False)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    if "Timestep too small" in run.stdout + run.stderr:
-        return 1, run.stdout
-    return run.returncode, run.stdout
-
-
 def mismatch_sample(template, held, header, netlist, root, work):
     """Best code of each bank of one mismatch sample, from the held codes and one predicted pair."""
     runs = []
     codes = held
     for index in range(2):
         folder = work / f"codes{index}"
-        status, log = simulate(folder, deck(template, codes[0], header, netlist, root, codes[1]))
-        figures = read_figures(log)
-        if status != 0:
+        run = simulate(folder, deck(template, codes[0], header, netlist, root, codes[1]))
+        figures = read_figures(run.log)
+        if run.failed:
             raise ValueError(f"simulation at codes {codes} failed, see {folder / 'run.log'}")
         errors = tuple(end_point_error(figures, bank) for bank in "ab")
         runs.append((codes, errors))
@@ -117,13 +92,10 @@ def mismatch_sample(template, held, header, netlist, root, work):
 
 def main():
     root = Path.cwd()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"trim_search: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
-        return 2
+    files = signoff_files("trim_search")
+    if files is None:
+        return OUTSIDE_SIGNOFF
+    header, netlist, work = files
 
     template = (root / "benches" / "mdac_gain.sp").read_text()
     held = held_codes((root / "spice" / "trim_held.sp").read_text())
@@ -146,9 +118,9 @@ def main():
         results = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs.values())))
 
     errors = ({}, {})
-    for code, (status, log) in results.items():
-        figures = read_figures(log)
-        if status != 0 or "err_a_pct" not in figures or "err_b_pct" not in figures:
+    for code, run in results.items():
+        figures = read_figures(run.log)
+        if run.failed or "err_a_pct" not in figures or "err_b_pct" not in figures:
             print(f"trim_search: simulation of code {code} failed, see {jobs[code][0] / 'run.log'}", file=sys.stderr)
             return 1
         errors[0][code] = figures["err_a_pct"]
