@@ -14,7 +14,11 @@ from command_bench import OUTSIDE_SIGNOFF, BenchError, deck, read_figures, signo
 WORKERS = int(os.environ.get("MODEL_MATCH_WORKERS", "4"))
 LIMITS = Path("signoff") / "rajca.limits.toml"
 INPUT_ROW = "conversion_corners"
-PAIR_PARAMETERS = re.compile(r"^\.param vfirst=\S+ vin=\S+$", re.MULTILINE)
+RUNS = 2
+CHANGE = re.compile(r"^\.param tchange=([0-9.]+)n$", re.MULTILINE)
+SOURCE_P = re.compile(r"^vinp_src inp_src 0 pwl\(.*\)$", re.MULTILINE)
+SOURCE_N = re.compile(r"^vinn_src inn_src 0 pwl\(.*\)$", re.MULTILINE)
+CONVERSIONS = re.compile(r"^let conversions = \d+$", re.MULTILINE)
 COLLAPSE = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 CONVERSION_NS = 12 * 166.667
 LOWEST_CODE, HIGHEST_CODE = 1, 1023
@@ -33,28 +37,52 @@ def corner_inputs(text):
     return [float(value) for value in inputs]
 
 
-def back_to_back(inputs):
-    """(first, second) pairs in which each input follows the one before it, and the first follows the last."""
-    return [(inputs[index - 1], inputs[index]) for index in range(len(inputs))]
+def runs_of(inputs, count=RUNS):
+    """Levels of each transistor run: the input before the run's share of the list, then that share.
+
+    The first conversion of a run starts from reset and only sets up the one
+    after it, so every input of the list is converted right after the one
+    before it, and the first after the last.
+    """
+    if count < 1 or len(inputs) % count:
+        raise BenchError(f"{len(inputs)} inputs do not split into {count} runs")
+    size = len(inputs) // count
+    return [[inputs[start - 1]] + list(inputs[start:start + size]) for start in range(0, len(inputs), size)]
 
 
 def model_sequence(inputs):
-    """One conversion a level, so that conversion k + 1 follows conversion k as in pair k."""
+    """The last input, then the whole list, converted back to back by the model."""
     return [inputs[-1]] + list(inputs)
 
 
-def sequence_pairs(codes, count):
-    """(first, second) codes of each pair from the codes of model_sequence."""
-    if len(codes) != count + 1:
-        raise BenchError(f"the model gave {len(codes)} codes for {count + 1} conversions")
-    return [(codes[index], codes[index + 1]) for index in range(count)]
+def change_time(template):
+    match = CHANGE.search(template)
+    if not match:
+        raise BenchError("model_match.sp has no '.param tchange=...n' line")
+    return float(match.group(1)) * 1e-9
 
 
-def pair_deck(template, pair, header, netlist, root):
-    text, count = PAIR_PARAMETERS.subn(f".param vfirst={pair[0]:.6f} vin={pair[1]:.6f}", template)
-    if count != 1:
-        raise BenchError("model_match.sp has no single '.param vfirst=... vin=...' line")
-    return deck(text, f"model_match: {pair[1]:+.4f} V after {pair[0]:+.4f} V", header, netlist, root)
+def source_line(name, node, levels, sign, first_change):
+    """PWL input source holding each level for one conversion, stepping 1 ns at the given time of each."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        time = first_change + (index - 1) * CONVERSION_NS * 1e-9
+        points += [(time, levels[index - 1]), (time + 1e-9, levels[index])]
+    values = " ".join(f"{1e9 * time:.3f}n {1.65 + sign * level / 2:.6f}" for time, level in points)
+    return f"{name} {node} 0 pwl({values})"
+
+
+def run_deck(template, levels, header, netlist, root):
+    first_change = change_time(template)
+    text = template
+    for pattern, line in ((SOURCE_P, source_line("vinp_src", "inp_src", levels, 1, first_change)),
+                          (SOURCE_N, source_line("vinn_src", "inn_src", levels, -1, first_change)),
+                          (CONVERSIONS, f"let conversions = {len(levels)}")):
+        text, count = pattern.subn(line, text)
+        if count != 1:
+            raise BenchError(f"model_match.sp has {count} lines for '{pattern.pattern}'")
+    title = f"model_match: {len(levels)} conversions from {levels[0]:+.4f} V to {levels[-1]:+.4f} V"
+    return deck(text, title, header, netlist, root)
 
 
 def valid_code(value, what):
@@ -63,20 +91,26 @@ def valid_code(value, what):
     return int(value)
 
 
-def pair_codes(figures, pair, run):
-    """Both codes of one transistor pair, after checking the inputs it applied and the DVALID spacing."""
-    names = ["vin_first", "vin_second", "t_first", "t_second", "first_code", "second_code", "points_per_us"]
-    missing = [name for name in names if not math.isfinite(figures.get(name, math.nan))]
-    if missing:
-        raise BenchError(f"{run} printed no {', '.join(missing)}")
-    for name, expected in zip(("vin_first", "vin_second"), pair):
-        if abs(figures[name] - expected) > 1e-6:
-            raise BenchError(f"{run} applied {figures[name]:.6f} V as {name}, not {expected:.6f} V")
-    spacing_ns = 1e9 * (figures["t_second"] - figures["t_first"])
-    if abs(spacing_ns - CONVERSION_NS) > 2:
-        raise BenchError(f"{run} has its DVALID pulses {spacing_ns:.1f} ns apart, not one conversion")
-    return (valid_code(figures["first_code"], f"the first code of {run}"),
-            valid_code(figures["second_code"], f"the second code of {run}"))
+def run_codes(figures, levels, run):
+    """Codes of one transistor run, after checking the inputs it applied and the spacing of its DVALID pulses."""
+    codes, times = [], []
+    for number, level in enumerate(levels, 1):
+        names = [f"vin_{number}", f"t_valid_{number}", f"code_{number}"]
+        missing = [name for name in names if not math.isfinite(figures.get(name, math.nan))]
+        if missing:
+            raise BenchError(f"{run} printed no {', '.join(missing)}")
+        if abs(figures[names[0]] - level) > 1e-6:
+            raise BenchError(f"{run} applied {figures[names[0]]:.6f} V in conversion {number}, not {level:.6f} V")
+        times.append(figures[names[1]])
+        codes.append(valid_code(figures[names[2]], f"code {number} of {run}"))
+    for number, (before, after) in enumerate(zip(times, times[1:]), 1):
+        spacing_ns = 1e9 * (after - before)
+        if abs(spacing_ns - CONVERSION_NS) > 2:
+            raise BenchError(f"{run} has DVALID pulses {number} and {number + 1} {spacing_ns:.1f} ns apart, "
+                             "not one conversion")
+    if not math.isfinite(figures.get("points_per_us", math.nan)):
+        raise BenchError(f"{run} printed no points_per_us")
+    return codes
 
 
 def largest_difference(transistor, modelled):
@@ -103,15 +137,15 @@ def main():
 
     try:
         inputs = corner_inputs((root / LIMITS).read_text())
-        pairs = back_to_back(inputs)
+        runs = runs_of(inputs)
         template = (root / "benches" / "model_match.sp").read_text()
-        decks = {f"pair{index}": pair_deck(template, pair, header, netlist, root) for index, pair in enumerate(pairs)}
+        decks = {f"run{index}": run_deck(template, levels, header, netlist, root) for index, levels in enumerate(runs)}
         decks.update(model.block_decks(root, header, netlist, noise=False))
     except (OSError, BenchError) as error:
         print(f"model_match: {error}", file=sys.stderr)
         return 1
 
-    # pairs first, the longest runs, then the short block runs
+    # the converter runs first, the longest, then the short block runs
     with ThreadPoolExecutor(WORKERS) as pool:
         results = dict(zip(decks, pool.map(lambda item: simulate(work / item[0], item[1]), decks.items())))
     for name, run in results.items():
@@ -119,22 +153,21 @@ def main():
     print(f"cpu_s = {sum(run.cpu_s for run in results.values()):.1f}")
 
     failed = [name for name, run in results.items() if run.failed]
-    inputs_of = {f"pair{index}": f" ({pair[1]:+.4f} V after {pair[0]:+.4f} V)" for index, pair in enumerate(pairs)}
     for name in failed:
-        print(f"model_match: {failure(name, work / name)}{inputs_of.get(name, '')}, see {work / name / 'run.log'}",
-              file=sys.stderr)
+        print(f"model_match: {failure(name, work / name)}, see {work / name / 'run.log'}", file=sys.stderr)
     if failed:
         return 1
 
     try:
-        transistor = []
-        points = []
-        for index, pair in enumerate(pairs):
-            figures = read_figures(results[f"pair{index}"].log)
-            transistor.append(pair_codes(figures, pair, f"pair{index}"))
+        lead, transistor, points = [], [], []
+        for index, levels in enumerate(runs):
+            figures = read_figures(results[f"run{index}"].log)
+            codes = run_codes(figures, levels, f"run{index}")
+            lead.append(codes[0])
+            transistor.extend(codes[1:])
             points.append(figures["points_per_us"])
 
-        blocks = {name: results[name] for name in decks if not name.startswith("pair")}
+        blocks = {name: results[name] for name in decks if not name.startswith("run")}
         parameters, _ = model.block_parameters(blocks, work)
 
         # the transistors' transient carries no noise, so neither does the model
@@ -145,22 +178,23 @@ def main():
         stimulus.update({f"level{index}": level for index, level in enumerate(sequence)})
         binary = model.build_model(root, work / "model")
         codes = [valid_code(code, "a model code") for code in model.run_model(binary, parameters, stimulus)]
-        modelled = sequence_pairs(codes, len(pairs))
+        if len(codes) != len(sequence):
+            raise BenchError(f"the model gave {len(codes)} codes for {len(sequence)} conversions")
+        modelled = codes[1:]
+        modelled_lead = [modelled[inputs.index(levels[0])] for levels in runs]
     except (BenchError, ValueError) as error:
         print(f"model_match: {error}", file=sys.stderr)
         return 1
 
     for name, value in parameters.items():
         print(f"{name} = {value:.9g}")
-    for index, (pair, on_transistors, in_model) in enumerate(zip(pairs, transistor, modelled)):
-        print(f"pair {index}: {pair[1]:+.4f} V after {pair[0]:+.4f} V, "
-              f"transistors {on_transistors[1]} after {on_transistors[0]}, model {in_model[1]} after {in_model[0]}")
-    firsts = [[codes[0] for codes in side] for side in (transistor, modelled)]
-    seconds = [[codes[1] for codes in side] for side in (transistor, modelled)]
-    print(f"transistor codes: {' '.join(map(str, seconds[0]))}")
-    print(f"model codes: {' '.join(map(str, seconds[1]))}")
-    print(f"diff_lsb = {largest_difference(*seconds)}")
-    print(f"first_diff_lsb = {largest_difference(*firsts)}")
+    for index, vin in enumerate(inputs):
+        print(f"{vin:+.4f} V after {inputs[index - 1]:+.4f} V: transistors {transistor[index]}, "
+              f"model {modelled[index]}")
+    for levels, on_transistors, in_model in zip(runs, lead, modelled_lead):
+        print(f"{levels[0]:+.4f} V from reset: transistors {on_transistors}, model after another input {in_model}")
+    print(f"diff_lsb = {largest_difference(transistor, modelled)}")
+    print(f"lead_diff_lsb = {largest_difference(lead, modelled_lead)}")
     print(f"points_per_us = {sum(points) / len(points):.1f}")
     return 0
 

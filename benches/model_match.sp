@@ -1,14 +1,15 @@
-Rajca whole converter, two DC inputs converted back to back
+Rajca whole converter, DC inputs converted back to back, one a conversion
 .include $ROOT/spice/rajca.sp
 .include $ROOT/spice/trim_held.sp
 
 .param vfirst=0.9548 vin=-0.9613
 .param tclk=166.667n
 
-* the input steps mid-phase 10.1, after bank A has sampled the first input (end of 7.1, 1594 ns)
-* and before it tracks the second (0.1, 2344 ns); what couples through the open input switches
-* lands on residue 5, worth 1/32 at the input, and the edge keeps clear of the CLK edges and of
-* the strobe's fall, across which the time step collapses
+* each input steps mid-phase 10.1 of the conversion before it, after bank A has
+* sampled (end of 7.1, 1594 ns in the first) and before it tracks again (0.1,
+* 2344 ns); what couples through the open input switches lands on residue 5,
+* worth 1/32 at the input, and the edge keeps clear of the CLK edges and of the
+* strobe's fall, across which the time step collapses
 .param tchange=2050n
 
 * supplies and reference, 10 ohm source
@@ -19,7 +20,8 @@ vrefn_src refn_src 0 1.15
 rrefp refp_src vrefp 10
 rrefn refn_src vrefn 10
 
-* input through 1 kohm a side
+* input through 1 kohm a side, a level a conversion; model_match.py writes
+* these two lines for its runs
 vinp_src inp_src 0 pwl(0 {1.65 + vfirst/2} {tchange} {1.65 + vfirst/2} {tchange + 1n} {1.65 + vin/2})
 vinn_src inn_src 0 pwl(0 {1.65 - vfirst/2} {tchange} {1.65 - vfirst/2} {tchange + 1n} {1.65 - vin/2})
 rinp inp_src vinp 1k
@@ -56,57 +58,49 @@ abridge_out [d_track1_n d_track2_n d_xfer2 d_conv1 d_conv2 d_o9 d_o8 d_o7 d_o6 d
 + [track1_n track2_n xfer2 conv1 conv2 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] from_logic
 .model from_logic dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=300p t_fall=300p input_load=2f
 
-* leakage, tolerances, xtrtol and the step limit as in adc_dc, whose comments give the reasons
+* leakage, tolerances and the step limit as in adc_dc, whose comments give the reasons
 .option rshunt=1e9
 .option reltol=1e-3 chgtol=1e-13 klu
 
 .control
 save inp_src inn_src dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 
-* reset to the DVALID of the second conversion, 12 cycles after the first
-set xtrtol=7
-tran 5n 4540n 0 0.5n
+* reset to the DVALID of the last conversion, 12 cycles apart
+let conversions = 2
+let tstop = 2540e-9 + (conversions - 1) * 12 * 166.667e-9
+tran 5n $&tstop 0 0.5n
+let points_per_us = length(time) / (1e6 * tstop)
+print points_per_us
 
-meas tran vinp_first find v(inp_src) at=50n
-meas tran vinn_first find v(inn_src) at=50n
-meas tran vinp_second find v(inp_src) at=4000n
-meas tran vinn_second find v(inn_src) at=4000n
-let vin_first = vinp_first - vinn_first
-let vin_second = vinp_second - vinn_second
-let points_per_us = length(time) / 4.54
-print vin_first vin_second points_per_us
-
-* each code read 20 ns after its DVALID rises
+* each code read 20 ns after its DVALID rises; a measure that fails keeps its
+* old value, so every DVALID time is cleared first and a missing one prints nothing
 let high = 0.5
-meas tran t_first when v(dvalid)=0.5 rise=1
-let t_read_first = t_first + 20e-9
-meas tran first_b9 find v(dout9) at=$&t_read_first
-meas tran first_b8 find v(dout8) at=$&t_read_first
-meas tran first_b7 find v(dout7) at=$&t_read_first
-meas tran first_b6 find v(dout6) at=$&t_read_first
-meas tran first_b5 find v(dout5) at=$&t_read_first
-meas tran first_b4 find v(dout4) at=$&t_read_first
-meas tran first_b3 find v(dout3) at=$&t_read_first
-meas tran first_b2 find v(dout2) at=$&t_read_first
-meas tran first_b1 find v(dout1) at=$&t_read_first
-meas tran first_b0 find v(dout0) at=$&t_read_first
-let first_code = 512*(first_b9 gt high) + 256*(first_b8 gt high) + 128*(first_b7 gt high) + 64*(first_b6 gt high) + 32*(first_b5 gt high) + 16*(first_b4 gt high) + 8*(first_b3 gt high) + 4*(first_b2 gt high) + 2*(first_b1 gt high) + (first_b0 gt high)
-print t_first first_code
-
-* own names for the second read, because a failed measure keeps the value it had
-meas tran t_second when v(dvalid)=0.5 rise=2
-let t_read_second = t_second + 20e-9
-meas tran second_b9 find v(dout9) at=$&t_read_second
-meas tran second_b8 find v(dout8) at=$&t_read_second
-meas tran second_b7 find v(dout7) at=$&t_read_second
-meas tran second_b6 find v(dout6) at=$&t_read_second
-meas tran second_b5 find v(dout5) at=$&t_read_second
-meas tran second_b4 find v(dout4) at=$&t_read_second
-meas tran second_b3 find v(dout3) at=$&t_read_second
-meas tran second_b2 find v(dout2) at=$&t_read_second
-meas tran second_b1 find v(dout1) at=$&t_read_second
-meas tran second_b0 find v(dout0) at=$&t_read_second
-let second_code = 512*(second_b9 gt high) + 256*(second_b8 gt high) + 128*(second_b7 gt high) + 64*(second_b6 gt high) + 32*(second_b5 gt high) + 16*(second_b4 gt high) + 8*(second_b3 gt high) + 4*(second_b2 gt high) + 2*(second_b1 gt high) + (second_b0 gt high)
-print t_second second_code
+let k = 1
+while k le conversions
+  let t_valid = -1
+  meas tran t_valid when v(dvalid)=0.5 rise=$&k
+  if t_valid gt 0
+    let t_read = t_valid + 20e-9
+    meas tran b9 find v(dout9) at=$&t_read
+    meas tran b8 find v(dout8) at=$&t_read
+    meas tran b7 find v(dout7) at=$&t_read
+    meas tran b6 find v(dout6) at=$&t_read
+    meas tran b5 find v(dout5) at=$&t_read
+    meas tran b4 find v(dout4) at=$&t_read
+    meas tran b3 find v(dout3) at=$&t_read
+    meas tran b2 find v(dout2) at=$&t_read
+    meas tran b1 find v(dout1) at=$&t_read
+    meas tran b0 find v(dout0) at=$&t_read
+    let code = 512*(b9 gt high) + 256*(b8 gt high) + 128*(b7 gt high) + 64*(b6 gt high) + 32*(b5 gt high) + 16*(b4 gt high) + 8*(b3 gt high) + 4*(b2 gt high) + 2*(b1 gt high) + (b0 gt high)
+    let t_sample = 1594e-9 + (k - 1) * 12 * 166.667e-9
+    meas tran vinp_k find v(inp_src) at=$&t_sample
+    meas tran vinn_k find v(inn_src) at=$&t_sample
+    let vin_k = vinp_k - vinn_k
+    echo "vin_$&k = $&vin_k"
+    echo "t_valid_$&k = $&t_valid"
+    echo "code_$&k = $&code"
+  end
+  let k = k + 1
+end
 .endc
 .end

@@ -25,17 +25,29 @@ def ideal_code(vin):
     return min(max(512 + round(vin * 512), 1), 1023)
 
 
-def pair_log(**changes):
-    figures = {"vin_first": 0.9548, "vin_second": -0.9613, "t_first": 2510.7e-9, "t_second": 4510.7e-9,
-               "first_code": 1001, "second_code": 20, "points_per_us": 3200.0}
+def run_log(levels=(0.9548, -0.9613), codes=(1001, 20), drop=(), **changes):
+    figures = {"points_per_us": 3200.0}
+    for number, (level, code) in enumerate(zip(levels, codes), 1):
+        figures.update({f"vin_{number}": level, f"t_valid_{number}": 2510.7e-9 + (number - 1) * 2000e-9,
+                        f"code_{number}": code})
     figures.update(changes)
-    return "\n".join(f"{name} = {value}" for name, value in figures.items() if value is not None)
+    return "\n".join(f"{name} = {value}" for name, value in figures.items() if name not in drop)
 
 
 # pairing order
 
 def test_each_input_follows_the_one_before_and_the_first_the_last():
-    assert model_match.back_to_back([1, 2, 3, 4]) == [(4, 1), (1, 2), (2, 3), (3, 4)]
+    runs = model_match.runs_of([1, 2, 3, 4, 5, 6, 7, 8])
+    assert runs == [[8, 1, 2, 3, 4], [4, 5, 6, 7, 8]]
+    assert [level for levels in runs for level in levels[1:]] == [1, 2, 3, 4, 5, 6, 7, 8]
+    assert model_match.runs_of([1, 2, 3], 1) == [[3, 1, 2, 3]]
+
+
+def test_inputs_that_do_not_split_fail():
+    with pytest.raises(BenchError):
+        model_match.runs_of([1, 2, 3], 2)
+    with pytest.raises(BenchError):
+        model_match.runs_of([1, 2], 0)
 
 
 def test_inputs_come_from_the_corner_row_in_its_order():
@@ -43,7 +55,7 @@ def test_inputs_come_from_the_corner_row_in_its_order():
     row = next(row for row in tomllib.loads(text)["spec"] if row["name"] == "conversion_corners")
     inputs = model_match.corner_inputs(text)
     assert inputs == row["at"]["vin"] and len(inputs) == 8
-    assert model_match.back_to_back(inputs)[0] == (inputs[-1], inputs[0])
+    assert model_match.runs_of(inputs)[0][:2] == [inputs[-1], inputs[0]]
 
 
 def test_corner_row_missing_or_garbled_fails():
@@ -55,13 +67,10 @@ def test_corner_row_missing_or_garbled_fails():
         model_match.corner_inputs('[[spec]]\nname = "conversion_corners"\nat = {vin = [0.1, "x"]}\n')
 
 
-def test_model_sequence_holds_the_same_pairs():
+def test_model_sequence_converts_each_input_after_the_one_before():
     inputs = [-0.9613, -0.7421, 0.1289, 0.9548]
     sequence = model_match.model_sequence(inputs)
-    assert len(sequence) == len(inputs) + 1
-    assert model_match.sequence_pairs(sequence, len(inputs)) == model_match.back_to_back(inputs)
-    with pytest.raises(BenchError):
-        model_match.sequence_pairs(sequence[:-1], len(inputs))
+    assert sequence == [0.9548, -0.9613, -0.7421, 0.1289, 0.9548]
 
 
 def test_levels_stimulus_on_the_ideal_model(tmp_path):
@@ -72,8 +81,6 @@ def test_levels_stimulus_on_the_ideal_model(tmp_path):
     stimulus.update({f"level{index}": level for index, level in enumerate(sequence)})
     codes = list(model_match.model.run_model(binary, IDEAL, stimulus))
     assert codes == [ideal_code(level) for level in sequence]
-    pairs = model_match.sequence_pairs(codes, len(inputs))
-    assert pairs[0] == (ideal_code(0.7254), ideal_code(-0.9613))
 
 
 # code difference
@@ -96,27 +103,31 @@ def test_difference_of_unequal_lists_fails():
 
 # missing or garbled codes
 
-def test_pair_codes_read_from_a_log():
-    figures = model_match.read_figures(pair_log())
-    assert model_match.pair_codes(figures, (0.9548, -0.9613), "pair0") == (1001, 20)
+def test_run_codes_read_from_a_log():
+    figures = model_match.read_figures(run_log())
+    assert model_match.run_codes(figures, (0.9548, -0.9613), "run0") == [1001, 20]
+    levels, codes = (-0.2563, 0.1289, 0.2477), (381, 578, 639)
+    figures = model_match.read_figures(run_log(levels, codes))
+    assert model_match.run_codes(figures, levels, "run1") == [381, 578, 639]
 
 
 @pytest.mark.parametrize("changes", [
-    {"second_code": None},
-    {"first_code": None},
-    {"second_code": "garbled"},
-    {"second_code": 512.5},
-    {"first_code": 0},
-    {"second_code": 1024},
-    {"first_code": "nan"},
-    {"vin_second": 0.9548},
-    {"t_second": None},
-    {"t_second": 4677.4e-9},
+    {"drop": ("code_2",)},
+    {"drop": ("code_1",)},
+    {"code_2": "garbled"},
+    {"code_2": 512.5},
+    {"code_1": 0},
+    {"code_2": 1024},
+    {"code_1": "nan"},
+    {"vin_2": 0.9548},
+    {"drop": ("t_valid_2",)},
+    {"t_valid_2": 4677.4e-9},
+    {"drop": ("points_per_us",)},
 ])
-def test_missing_or_garbled_pair_fails(changes):
-    figures = model_match.read_figures(pair_log(**changes))
+def test_missing_or_garbled_run_fails(changes):
+    figures = model_match.read_figures(run_log(**changes))
     with pytest.raises(BenchError):
-        model_match.pair_codes(figures, (0.9548, -0.9613), "pair0")
+        model_match.run_codes(figures, (0.9548, -0.9613), "run0")
 
 
 def test_model_code_outside_the_range_fails():
@@ -139,28 +150,33 @@ def test_fails_outside_signoff(monkeypatch):
     assert model_match.main() == 2
 
 
-# deck of one pair
+# deck of one run
 
-def test_deck_made_for_a_pair():
-    text = model_match.pair_deck(BENCH.read_text(), (-0.2563, 0.1289), "/run/header.spice", "/run/cells.spice",
-                                 Path("/project"))
-    assert ".param vfirst=-0.256300 vin=0.128900" in text
-    assert text.count(".param vfirst=") == 1
-    assert text.splitlines()[0] == "model_match: +0.1289 V after -0.2563 V"
+def test_deck_made_for_a_run():
+    levels = (-0.2563, 0.1289, 0.9548)
+    text = model_match.run_deck(BENCH.read_text(), levels, "/run/header.spice", "/run/cells.spice", Path("/project"))
+    assert ("vinp_src inp_src 0 pwl(0.000n 1.521850 2050.000n 1.521850 2051.000n 1.714450 "
+            "4050.004n 1.714450 4051.004n 2.127400)") in text
+    assert ("vinn_src inn_src 0 pwl(0.000n 1.778150 2050.000n 1.778150 2051.000n 1.585550 "
+            "4050.004n 1.585550 4051.004n 1.172600)") in text
+    assert text.count("\nlet conversions = 3\n") == 1 and "let conversions = 2" not in text
+    assert text.splitlines()[0] == "model_match: 3 conversions from -0.2563 V to +0.9548 V"
     assert text.index("/run/header.spice") < text.index("/run/cells.spice") < text.index("/project/spice/rajca.sp")
     assert "$ROOT" not in text and 'simulation="/project/build/rtl/rajca_ctrl_cosim.so"' in text
     assert text.count(".control\nset num_threads=1\n") == 1
-    assert "tran 5n 4540n 0 0.5n" in text
+    assert "xtrtol" not in text
 
 
-def test_deck_without_its_pair_line_fails():
-    template = BENCH.read_text().replace(".param vfirst=", ".param first=")
-    with pytest.raises(BenchError):
-        model_match.pair_deck(template, (0.1, 0.2), "header", "netlist", ROOT)
+def test_deck_without_its_lines_fails():
+    for old, new in ((".param tchange=", ".param change="), ("vinp_src inp_src", "vinp inp_src"),
+                     ("let conversions = 2", "let conversions = two")):
+        template = BENCH.read_text().replace(old, new)
+        with pytest.raises(BenchError):
+            model_match.run_deck(template, (0.1, 0.2), "header", "netlist", ROOT)
 
 
 def test_deck_treats_the_converter_as_adc_dc_does():
-    kept = ("xadc", "+ ta0", "abridge", "actl", "+ d_o9", "+ [track1_n", ".model", ".option", "set xtrtol", "vclk_src",
+    kept = ("xadc", "+ ta0", "abridge", "actl", "+ d_o9", "+ [track1_n", ".model", ".option", "vclk_src",
             "rclk", "vrst_src", "rinp", "rinn", "rrefp", "rrefn", "vt", "vavdd", "vdvdd", "vref", "xmload2", ".include")
     bench = BENCH.read_text().splitlines()
     lines = [line for line in (ROOT / "benches" / "adc_dc.sp").read_text().splitlines() if line.startswith(kept)]
@@ -185,17 +201,17 @@ def run_case(tmp_path, **params):
 
 def test_deck_reads_both_codes(tmp_path):
     figures = run_case(tmp_path)
-    assert model_match.pair_codes(figures, (0.9548, -0.9613), "case") == (1001, 20)
-    assert figures["t_second"] - figures["t_first"] == pytest.approx(2000e-9, abs=1e-9)
+    assert model_match.run_codes(figures, (0.9548, -0.9613), "case") == [1001, 20]
+    assert figures["t_valid_2"] - figures["t_valid_1"] == pytest.approx(2000e-9, abs=1e-9)
     figures = run_case(tmp_path, vfirst=-0.5107, vin=0.2477, first=1, second=1023)
-    assert model_match.pair_codes(figures, (-0.5107, 0.2477), "case") == (1, 1023)
+    assert model_match.run_codes(figures, (-0.5107, 0.2477), "case") == [1, 1023]
 
 
 def test_deck_without_a_second_dvalid_gives_no_second_code(tmp_path):
     figures = run_case(tmp_path, pulses=1)
-    assert "first_code" in figures and "second_code" not in figures
+    assert "code_1" in figures and "code_2" not in figures
     with pytest.raises(BenchError):
-        model_match.pair_codes(figures, (0.9548, -0.9613), "case")
+        model_match.run_codes(figures, (0.9548, -0.9613), "case")
 
 
 # the whole command on stand-in runs
@@ -212,12 +228,14 @@ def block_logs():
     }
 
 
-def run_main(monkeypatch, tmp_path, capsys, second_shift=0, failed=()):
+def run_main(monkeypatch, tmp_path, capsys, shift=0, failed=()):
     inputs = model_match.corner_inputs((ROOT / model_match.LIMITS).read_text())
     logs = block_logs()
-    for index, (first, second) in enumerate(model_match.back_to_back(inputs)):
-        logs[f"pair{index}"] = pair_log(vin_first=first, vin_second=second, first_code=ideal_code(first),
-                                        second_code=ideal_code(second) + (second_shift if index == 3 else 0))
+    for index, levels in enumerate(model_match.runs_of(inputs)):
+        codes = [ideal_code(level) for level in levels]
+        if index == 1:
+            codes[2] += shift
+        logs[f"run{index}"] = run_log(levels, codes)
 
     def simulate(folder, text):
         return Run(folder.name in failed, logs[folder.name], 1.0)
@@ -234,19 +252,19 @@ def run_main(monkeypatch, tmp_path, capsys, second_shift=0, failed=()):
 def test_command_on_runs_that_match_the_ideal_model(monkeypatch, tmp_path, capsys):
     status, figures = run_main(monkeypatch, tmp_path, capsys)
     assert status == 0
-    assert figures["diff_lsb"] == 0 and figures["first_diff_lsb"] == 0
+    assert figures["diff_lsb"] == 0 and figures["lead_diff_lsb"] == 0
     assert figures["points_per_us"] == pytest.approx(3200.0)
-    assert figures["cpu_s"] == pytest.approx(11.0)
+    assert figures["cpu_s"] == pytest.approx(5.0)
 
 
-def test_command_finds_a_second_code_off_by_two(monkeypatch, tmp_path, capsys):
-    status, figures = run_main(monkeypatch, tmp_path, capsys, second_shift=-2)
+def test_command_finds_a_code_off_by_two(monkeypatch, tmp_path, capsys):
+    status, figures = run_main(monkeypatch, tmp_path, capsys, shift=-2)
     assert status == 0
-    assert figures["diff_lsb"] == 2 and figures["first_diff_lsb"] == 0
+    assert figures["diff_lsb"] == 2 and figures["lead_diff_lsb"] == 0
 
 
 def test_command_fails_when_a_run_fails(monkeypatch, tmp_path, capsys):
-    status, figures = run_main(monkeypatch, tmp_path, capsys, failed=("pair5",))
+    status, figures = run_main(monkeypatch, tmp_path, capsys, failed=("run1",))
     assert status == 1 and "diff_lsb" not in figures
     status, figures = run_main(monkeypatch, tmp_path, capsys, failed=("mdac_settle",))
     assert status == 1 and "diff_lsb" not in figures
