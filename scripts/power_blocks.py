@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from command_bench import OUTSIDE_SIGNOFF, BenchError, deck, read_figures, signoff_files, simulate  # noqa: E402
 
 SUPPLIES = ("avdd", "dvdd", "vrefp", "vrefn")
 TOP = "rajca"
 SPLIT = "rajca_blocks"
 INSTANCE = "xadc"
 INCLUDE = ".include $ROOT/spice/rajca.sp"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # one whole conversion, cycle 0 to cycle 0, as adc_dc averages power_mw
 WINDOW = (510e-9, 2510e-9)
@@ -158,18 +158,6 @@ def power_deck(deck, subckt_path, ports, feeds, window=WINDOW, include=INCLUDE, 
     return "\n".join(out) + "\n"
 
 
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
-
-
 def block_powers(figures, feeds):
     """Power of every feed and of every block in uW; a feed that printed nothing fails."""
     feed_uw = {}
@@ -186,42 +174,34 @@ def block_powers(figures, feeds):
 
 def main():
     root = Path.cwd()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"power_blocks: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
-        return 2
+    files = signoff_files("power_blocks")
+    if files is None:
+        return OUTSIDE_SIGNOFF
+    header, netlist, work = files
 
     try:
         subckt, ports, feeds = split_supplies((root / "spice" / "rajca.sp").read_text())
         work.mkdir(parents=True, exist_ok=True)
         (work / "rajca_blocks.sp").write_text(subckt)
         bench = (root / "benches" / "adc_dc.sp").read_text()
-        deck = power_deck(bench, work / "rajca_blocks.sp", ports, feeds)
-    except (PowerError, OSError) as error:
+        text = power_deck(bench, work / "rajca_blocks.sp", ports, feeds)
+
+        # klu finds the operating point singular once the 0 V feeds are in (ngspice's own
+        # sparse solver converges on it), so this run does without it
+        text, count = re.subn(r"^(\.option .*) klu$", r"\1", text, count=1, flags=re.MULTILINE)
+        if count != 1:
+            raise PowerError("adc_dc has no '.option ... klu' line to take klu from")
+        text = deck(text, "power_blocks: adc_dc with each block's supply through a 0 V source", header, netlist, root)
+    except (PowerError, BenchError, OSError) as error:
         print(f"power_blocks: {error}", file=sys.stderr)
         return 1
-    body = deck.split("\n", 1)[1].replace("$ROOT", str(root))
 
-    # klu finds the operating point singular once the 0 V feeds are in (ngspice's own
-    # sparse solver converges on it), so this run does without it
-    body, count = re.subn(r"^(\.option .*) klu$", r"\1", body, count=1, flags=re.MULTILINE)
-    if count != 1:
-        print("power_blocks: adc_dc has no '.option ... klu' line to take klu from", file=sys.stderr)
-        return 1
-    deck = f"power_blocks: adc_dc with each block's supply through a 0 V source\n.include {header}\n.include {netlist}\n{body}"
-    (work / "run.sp").write_text(deck)
-
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, check=False)
-    log = run.stdout + run.stderr
-    (work / "run.log").write_text(log)
-    if run.returncode != 0 or "Timestep too small" in log:
+    run = simulate(work, text)
+    if run.failed:
         print(f"power_blocks: the run failed, see {work / 'run.log'}", file=sys.stderr)
         return 1
 
-    figures = read_figures(run.stdout)
+    figures = read_figures(run.log)
     try:
         feed_uw, blocks = block_powers(figures, feeds)
         for name in ("code", "err_lsb", "power_mw"):

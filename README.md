@@ -256,28 +256,27 @@ input's tracking bandwidth and the sampling instant at the early edge, and any l
 The bench `model_match` (benches/model_match.py) compares the model with the transistors on the 8 DC inputs of
 conversion_corners, converted back to back so that a decision left over from one conversion shows in the next.
 Each input is converted on transistors right after the one before it in the row's list, and the first input
-after the last, as 8 runs of benches/model_match.sp. Each run converts two inputs in a row on the whole
-converter, with the sources, options and step limit of adc_dc, and the input steps in the middle of phase 1
-of cycle 10 of the first conversion, far from any sampling edge. The 8 runs and the model's block runs share
-one pool of 4 workers (MODEL_MATCH_WORKERS sets another number). The model then converts the last input and the
-whole list after it in one Icarus run, one DC level a conversion, so that every input follows the same input as
-on transistors. It converts without its noise estimate, because the transistors' transient has no noise, so the
-noise run is left out. The bench stops with an error when any run fails, or when a code is missing, is
-not an integer from 1 to 1023, or comes from a DVALID pulse that is not one conversion after the first.
+after the last. Two runs of benches/model_match.sp convert five inputs each on the whole converter: the input
+before the run's share of the list (from reset, only to lead in), then four inputs of the list. The runs keep
+the sources, options and step limit of adc_dc, and each input steps in the middle of phase 1 of cycle 10 of
+the conversion before it, far from any sampling edge. The two runs and the model's block runs share one pool of
+4 workers (MODEL_MATCH_WORKERS sets another number). The model then converts the last input and the whole list
+after it in one Icarus run, one DC level a conversion, so that every input follows the same input as on
+transistors. It converts without its noise estimate, because the transistors' transient has no noise, so the
+noise run is left out. The bench stops with an error when any run fails, or when a code is missing, is not an
+integer from 1 to 1023, was converted from another input, or comes from a DVALID pulse that is not one
+conversion after the one before.
 
 | Figure | Meaning |
 |---|---|
-| diff_lsb | largest code difference of the 8 second conversions, the figure of the model_match row |
-| first_diff_lsb | the same for the first conversions, which start from reset on transistors |
-| points_per_us | time points per simulated microsecond, mean of the 8 transistor runs |
+| diff_lsb | largest code difference over the 8 inputs, the figure of the model_match row |
+| lead_diff_lsb | the same for the two lead-in conversions, which start from reset on transistors and follow another input in the model |
+| points_per_us | time points per simulated microsecond, mean of the two transistor runs |
 | cpu_s | CPU time of every ngspice run of the bench |
 
-The bench has given no figure yet. At tt (`signoff sim signoff/rajca.toml model_match --corner tt`, extracted core
-of 410a72a) the run that converts 0.7254 V after 0.2477 V stopped in reset with a collapsed time step at
-180.6 ns, and adc_dc at 0.2477 V stops at the same time. The other 7 runs took 207 to 229 CPU-seconds each at
-about 2610 time points per simulated microsecond. Compared outside the bench with the model at the block runs
-of the same command, their codes differ by at most 1 LSB (251 on transistors and 250 in the model at
--0.5107 V, both as a first and as a second conversion). ff_cold was not run.
+The plan had 8 runs of two conversions, for the wall time of two conversions. With trtol at 1 such a pair takes
+about 7.5 CPU-minutes at tt, so the row would cost about 250 CPU-minutes over the four corners, against about
+160 for two runs of five, whose wall time is that of five conversions.
 
 ## Logic testbench
 
