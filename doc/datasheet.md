@@ -67,7 +67,9 @@ The output code is
 
 clamped to 1..1023. Ideally DOUT = 512 + round(vin / LSB), with vin = VINP - VINN and LSB = Vref / 512 = 1.953
 mV, so 0 V converts to 512. An input beyond full scale converts to 1 or 1023, and the conversion after it is
-not disturbed, because every conversion starts from a reset OTA.
+not disturbed, because every conversion starts from a reset OTA. The logic testbench shows both on the model
+(plus and minus 1.1 and 1.3 V, each followed by an ordinary input); no input beyond full scale was converted
+on transistors.
 
 ![Transfer and INL](datasheet_transfer.png)
 
