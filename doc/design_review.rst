@@ -244,6 +244,15 @@ limit was eased. The last column names the bench, row or run that covers the fin
      - minor
      - None needed. The total of 5.03 mW meets the 6 mW limit at tt.
      - make power-blocks (runs/power_blocks.txt) and the power row
+   * - RV-21
+     - The plan's 8 runs of two whole conversions for model_match take about 7.5 CPU-minutes each at tt with
+       trtol 1 (a pair converts 4.54 us at about 4100 time points a microsecond), so the row alone would cost
+       about 250 CPU-minutes over the four corners, more than the 200 that the whole CI may use.
+     - serious
+     - Two runs of five conversions a corner, each led in by the input before its share of the list, so every
+       input still follows the one before it; about 160 CPU-minutes over the four corners, and the wall time
+       of five conversions instead of two. The CI budget stays unmet and is listed.
+     - the model_match row at every corner, and the run times that .ci/run prints for each bench
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be
