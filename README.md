@@ -320,7 +320,8 @@ list.
 
 `make convert` builds the verilated control logic and runs the whole converter through `signoff sim`.
 `bash .ci/run` installs the packages, builds, runs `make test` and `make extract`, and then `signoff run` on
-every configuration in signoff/.
+every configuration in signoff/. It then prints the run time of each bench, summed over its simulator runs from the run folders
+(scripts/bench_time.py), and the CPU time of the whole run.
 
 | Target | What it does |
 |---|---|
@@ -340,6 +341,7 @@ every configuration in signoff/.
 | `make datasheet-model` | the model bench at ss_hot, whose parameters are recorded in runs/model_ss_hot.txt for the plots |
 | `make datasheet-plots` | the datasheet figures, from that record, the deck of one mdac_settle run at ss_hot and an Icarus run of rajca_ctrl |
 | `make datasheet-table` | the row tables of the datasheet, from runs/signoff_table.md and the configuration |
+| `make overrange` | inputs of plus and minus 1.3 V, each followed by an ordinary input, converted back to back at tt, recorded in runs/overrange.txt |
 
 ## Planted faults
 
