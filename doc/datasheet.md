@@ -68,8 +68,10 @@ The output code is
 clamped to 1..1023. Ideally DOUT = 512 + round(vin / LSB), with vin = VINP - VINN and LSB = Vref / 512 = 1.953
 mV, so 0 V converts to 512. An input beyond full scale converts to 1 or 1023, and the conversion after it is
 not disturbed, because every conversion starts from a reset OTA. The logic testbench shows both on the model
-(plus and minus 1.1 and 1.3 V, each followed by an ordinary input); no input beyond full scale was converted
-on transistors.
+(plus and minus 1.1 and 1.3 V, each followed by an ordinary input), and `make overrange` shows it on
+transistors at tt: +1.3 V converts to 1023 and -1.3 V to 1, and the inputs after them (-0.2563 and +0.7254 V)
+convert to 381 and 883, as they do after ordinary inputs (runs/overrange.txt, extracted MDAC core, other
+blocks schematic).
 
 ![Transfer and INL](datasheet_transfer.png)
 
