@@ -22,11 +22,11 @@ The [Rajca datasheet](doc/datasheet.md) describes the macro for its users, with 
 
 ## Results
 
-The table below is from the CI run of a clean clone of commit 6f0af01 (`bash .ci/run`), whose full table is
+The table below is from the CI run of a clean clone of commit 85727a4 (`bash .ci/run`), whose full table is
 recorded in runs/signoff_table.md. The MDAC rows (settling, both gains, trim codes, the OTA's DC gain) and
 every conversion simulate the extraction of the drawn core with merged fingers; the other blocks are
-schematics. Every row that is built was met except the skew of the summing switches and the stretch row
-ota_gain, and signoff/pending lists them with the rows that are not built yet.
+schematics. Every row was met except the skew of the summing switches and the stretch row ota_gain, and
+signoff/pending lists the skew with the parts that are not built or not run yet.
 
 | Row | Limit | Worst | Unit | Where | From |
 |---|---|---|---|---|---|
@@ -44,6 +44,7 @@ ota_gain, and signoff/pending lists them with the rows that are not built yet.
 | comparator_offset | at most 80 | 28.75 | mV | ff_cold sample 5 | schematic |
 | bias_startup | at most 5 | 0.821 | us | ss_hot | schematic |
 | sndr | at least 56 | 60.66 | dB | ss_hot | model of the extracted core |
+| model_match | at most 1 | 1 | LSB | tt, ss_hot (0 at ss_cold and ff_cold) | model against the extracted core |
 | inl (stretch) | at most 1 | 0.328 | LSB | ss_hot | model of the extracted core |
 | logic_bench | at most 0 | 0 | failures | | RTL around the model |
 | logic_reset | at most 0 | 0 | outputs | | RTL |
@@ -51,14 +52,19 @@ ota_gain, and signoff/pending lists them with the rows that are not built yet.
 | flow_setup_slack | at least 0 | 63.35 | ns | slow | routed logic |
 | flow_hold_slack | at least 0 | 0.123 | ns | fast | routed logic |
 | clock_sum_top_skew | at most 0.1 | 0.393 | ns | ss_hot | schematic, pending |
-| model_match | at most 1 | | LSB | | not built, pending |
 
-The run took 2547 s of wall time and 266.6 CPU-minutes on 8 cores. signoff/mdac_core.toml signs off the drawn
-core itself (DRC, LVS, extraction, and core_settling at ss_hot on Magic's own netlist, 0.0047 mV in the
-same run). Outside CI, `make crossings` and `make crossings-converter` (runs/crossings.txt,
-runs/crossings_converter.txt) and `make trim-mismatch` (runs/trim_mismatch.txt) were last run on the
-schematic at d17f882, before the drawn core and the larger OTA currents. The strobe trace of one conversion
-at tt (runs/strobe_trace_tt.txt, made by scripts/strobe_trace.py) is also from the schematic.
+The four planted faults were caught. The run took 4943 s of wall time and 565 CPU-minutes (33742 s user,
+165 s system) on 8 cores, against the 200 CPU-minutes and 30 minutes that CI aims at; the whole-converter
+runs of adc_dc and model_match take most of it (the run times that .ci/run printed: model_match 284.6, adc_dc
+154.9, trim_search 88.5, model 78.9 and comp_offset 74.3 minutes, with up to 16 simulations sharing the 8
+cores). signoff/mdac_core.toml signs off the drawn core itself (DRC, LVS, extraction, and core_settling at
+ss_hot on Magic's own netlist, 0.0047 mV in the same run).
+
+Outside CI, `make crossings` (runs/crossings.txt) was last run at d1763a2 with the drawn core, `make overrange`
+(runs/overrange.txt) at tt, and `make power-blocks` (runs/power_blocks.txt) at cc4ee28. `make
+crossings-converter` (runs/crossings_converter.txt) and `make trim-mismatch` (runs/trim_mismatch.txt) were
+last run on the schematic at d17f882, before the drawn core and the larger OTA currents. The strobe trace of
+one conversion at tt (runs/strobe_trace_tt.txt, made by scripts/strobe_trace.py) is also from the schematic.
 
 ## Layout
 

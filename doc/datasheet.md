@@ -127,66 +127,65 @@ Rows of the specification:
 
 | Row | Limit | Value | Unit | Corner | From | Run | Status |
 |---|---|---|---|---|---|---|---|
-| conversion_typical | at most 1 | 0.4784 | LSB | tt vin=-0.5107 | extracted MDAC core, schematic neighbours | CI of 6f0af01 | met |
-| conversion_corners | at most 2 | 0.7744 | LSB | ff_cold vin=-0.2563 | extracted MDAC core, schematic neighbours | CI of 6f0af01 | met |
-| power | at most 6 | 5.0205 | mW | tt vin=0.1289 | extracted MDAC core, schematic neighbours | CI of 6f0af01 | met |
-| settling | at most 0.5 | 0.2253 | mV | ss_hot | extracted MDAC core, schematic neighbours | CI of 6f0af01 | met |
-| gain_bank_a | at most 0.1 | 0.07037 | % | ss_hot | extracted MDAC core, schematic neighbours | CI of 6f0af01 | met |
-| gain_bank_b | at most 0.1 | 0.04715 | % | ss_hot | extracted MDAC core, schematic neighbours | CI of 6f0af01 | met |
-| trim_codes | at most 0 | 0 | codes | tt temp=25 | extracted MDAC core, schematic neighbours | CI of 6f0af01 | met |
-| trim_procedure | at most 0 | 0 | codes | tt temp=25 | model | CI of 6f0af01 | met |
-| phase_margin | at least 60 | 74.141 | deg | ss_hot | schematic | CI of 6f0af01 | met |
-| cm_phase_margin | at least 45 | 84.776 | deg | ss_cold | schematic | CI of 6f0af01 | met |
-| ota_gain | at least 80 | 79.361 | dB | ss_hot | extracted MDAC core, schematic neighbours | CI of 6f0af01 | missed (stretch) |
-| comparator_offset | at most 80 | 28.75 | mV | ff_cold sample 5 | schematic | CI of 6f0af01 | met |
-| bias_startup | at most 5 | 0.82146 | us | ss_hot | schematic | CI of 6f0af01 | met |
-| sndr | at least 56 | 60.656 | dB | ss_hot | model | CI of 6f0af01 | met |
-| model_match | at most 1 |  | LSB |  | model against the extracted MDAC core | none | not measured |
-| inl | at most 1 | 0.3276 | LSB | ss_hot | model | CI of 6f0af01 | met (stretch) |
-| logic_bench | at most 0 | 0 | failures | no corner | RTL | CI of 6f0af01 | met |
-| logic_reset | at most 0 | 0 | outputs | no corner | RTL | CI of 6f0af01 | met |
-| flow_violations | at most 0 | 0 | violations | no corner | routed logic, OpenROAD flow | CI of 6f0af01 | met |
-| flow_setup_slack | at least 0 | 63.345 | ns | no corner | routed logic, OpenROAD flow | CI of 6f0af01 | met |
-| flow_hold_slack | at least 0 | 0.12279 | ns | no corner | routed logic, OpenROAD flow | CI of 6f0af01 | met |
+| conversion_typical | at most 1 | 0.4784 | LSB | tt vin=-0.5107 | extracted MDAC core, schematic neighbours | CI of 85727a4 | met |
+| conversion_corners | at most 2 | 0.7744 | LSB | ff_cold vin=-0.2563 | extracted MDAC core, schematic neighbours | CI of 85727a4 | met |
+| power | at most 6 | 5.0205 | mW | tt vin=0.1289 | extracted MDAC core, schematic neighbours | CI of 85727a4 | met |
+| settling | at most 0.5 | 0.2253 | mV | ss_hot | extracted MDAC core, schematic neighbours | CI of 85727a4 | met |
+| gain_bank_a | at most 0.1 | 0.07037 | % | ss_hot | extracted MDAC core, schematic neighbours | CI of 85727a4 | met |
+| gain_bank_b | at most 0.1 | 0.04715 | % | ss_hot | extracted MDAC core, schematic neighbours | CI of 85727a4 | met |
+| trim_codes | at most 0 | 0 | codes | tt temp=25 | extracted MDAC core, schematic neighbours | CI of 85727a4 | met |
+| trim_procedure | at most 0 | 0 | codes | tt temp=25 | model | CI of 85727a4 | met |
+| phase_margin | at least 60 | 74.141 | deg | ss_hot | schematic | CI of 85727a4 | met |
+| cm_phase_margin | at least 45 | 84.776 | deg | ss_cold | schematic | CI of 85727a4 | met |
+| ota_gain | at least 80 | 79.361 | dB | ss_hot | extracted MDAC core, schematic neighbours | CI of 85727a4 | missed (stretch) |
+| comparator_offset | at most 80 | 28.75 | mV | ff_cold sample 5 | schematic | CI of 85727a4 | met |
+| bias_startup | at most 5 | 0.82146 | us | ss_hot | schematic | CI of 85727a4 | met |
+| sndr | at least 56 | 60.656 | dB | ss_hot | model | CI of 85727a4 | met |
+| model_match | at most 1 | 1 | LSB | tt | model against the extracted MDAC core | CI of 85727a4 | met |
+| inl | at most 1 | 0.3276 | LSB | ss_hot | model | CI of 85727a4 | met (stretch) |
+| logic_bench | at most 0 | 0 | failures | no corner | RTL | CI of 85727a4 | met |
+| logic_reset | at most 0 | 0 | outputs | no corner | RTL | CI of 85727a4 | met |
+| flow_violations | at most 0 | 0 | violations | no corner | routed logic, OpenROAD flow | CI of 85727a4 | met |
+| flow_setup_slack | at least 0 | 63.345 | ns | no corner | routed logic, OpenROAD flow | CI of 85727a4 | met |
+| flow_hold_slack | at least 0 | 0.12279 | ns | no corner | routed logic, OpenROAD flow | CI of 85727a4 | met |
 
 Rows of the project:
 
 | Row | Limit | Value | Unit | Corner | From | Run | Status |
 |---|---|---|---|---|---|---|---|
-| clock_gap_min | at least 2 | 2.3717 | ns | ff_cold | schematic | CI of 6f0af01 | met |
-| clock_gap_max | at most 4 | 3.3543 | ns | ss_hot | schematic | CI of 6f0af01 | met |
-| clock_early_min | at least 1 | 1.2606 | ns | ff_cold | schematic | CI of 6f0af01 | met |
-| clock_early_max | at most 2 | 1.842 | ns | ss_hot | schematic | CI of 6f0af01 | met |
-| clock_dac_closure | at most 4 | 2.0395 | ns | ss_hot | schematic | CI of 6f0af01 | met |
-| clock_settling_window | at least 71 | 77.306 | ns | ss_hot | schematic | CI of 6f0af01 | met |
-| clock_strobe_after_early | at least 0 | 0.24655 | ns | ff_cold | schematic | CI of 6f0af01 | met |
-| clock_strobe_before_main | at least 0.4 | 0.72997 | ns | ff_cold | schematic | CI of 6f0af01 | met |
-| clock_decision_before_dac | at least 0 | 2.1643 | ns | ff_cold | schematic | CI of 6f0af01 | met |
-| clock_hold | at least 2 | 2.8889 | ns | ff_cold | schematic | CI of 6f0af01 | met |
-| clock_sum_top_skew | at most 0.1 | 0.39272 | ns | ss_hot | schematic | CI of 6f0af01 | missed |
-| clock_strobe_width | at least 4 | 7.4027 | ns | ff_cold | schematic | CI of 6f0af01 | met |
-| clock_decisions | at most 0 | 0 | decisions | tt | schematic | CI of 6f0af01 | met |
-| switch_decode | at most 0 | 0 | drives | tt | schematic | CI of 6f0af01 | met |
-| switch_closure | at most 4 | 2.3199 | ns | ss_hot | schematic | CI of 6f0af01 | met |
-| switch_edge | at most 1 | 0.96351 | ns | ss_hot | schematic | CI of 6f0af01 | met |
-| switch_glitch | at most 10 | 0.030416 | % | ff_cold | schematic | CI of 6f0af01 | met |
-| switch_top_lead | at least 0 | 1.0492 | ns | ff_cold | schematic | CI of 6f0af01 | met |
-| comp_decision | at most 4 | 2.3867 | ns | ss_hot | schematic | CI of 6f0af01 | met |
-| comp_dout | at most 4 | 2.6595 | ns | ss_hot | schematic | CI of 6f0af01 | met |
-| comp_aperture | at most 0.4 | 0.32812 | ns | ss_hot | schematic | CI of 6f0af01 | met |
-| comp_ladder_current | at most 10 | 8.3542 | uA | ff_cold | schematic | CI of 6f0af01 | met |
-| comp_tap_kick | at most 25000 | 301 | uV | ss_hot | schematic | CI of 6f0af01 | met |
-| ota_swing_gain | at least 72 | 76.887 | dB | ss_hot | schematic | CI of 6f0af01 | met |
-| settle_step | at least 1.98, at most 2.02 | 1.9968 | V | ff_cold | extracted MDAC core, schematic neighbours | CI of 6f0af01 | met |
-| bias_live_current | at least 6, at most 14 | 7.4859 | uA | ss_cold | schematic | CI of 6f0af01 | met |
-| conversion_rounding | at most 0.5 | 0.4608 | LSB | tt vin=0.5009 | extracted MDAC core, schematic neighbours | CI of 6f0af01 | met |
-| strobe_shift | at most 50 | 19.618 | mV | ff_cold vin=-0.9613 | extracted MDAC core, schematic neighbours | CI of 6f0af01 | met |
+| clock_gap_min | at least 2 | 2.3717 | ns | ff_cold | schematic | CI of 85727a4 | met |
+| clock_gap_max | at most 4 | 3.3543 | ns | ss_hot | schematic | CI of 85727a4 | met |
+| clock_early_min | at least 1 | 1.2606 | ns | ff_cold | schematic | CI of 85727a4 | met |
+| clock_early_max | at most 2 | 1.842 | ns | ss_hot | schematic | CI of 85727a4 | met |
+| clock_dac_closure | at most 4 | 2.0395 | ns | ss_hot | schematic | CI of 85727a4 | met |
+| clock_settling_window | at least 71 | 77.306 | ns | ss_hot | schematic | CI of 85727a4 | met |
+| clock_strobe_after_early | at least 0 | 0.24655 | ns | ff_cold | schematic | CI of 85727a4 | met |
+| clock_strobe_before_main | at least 0.4 | 0.72997 | ns | ff_cold | schematic | CI of 85727a4 | met |
+| clock_decision_before_dac | at least 0 | 2.1643 | ns | ff_cold | schematic | CI of 85727a4 | met |
+| clock_hold | at least 2 | 2.8889 | ns | ff_cold | schematic | CI of 85727a4 | met |
+| clock_sum_top_skew | at most 0.1 | 0.39272 | ns | ss_hot | schematic | CI of 85727a4 | missed |
+| clock_strobe_width | at least 4 | 7.4027 | ns | ff_cold | schematic | CI of 85727a4 | met |
+| clock_decisions | at most 0 | 0 | decisions | tt | schematic | CI of 85727a4 | met |
+| switch_decode | at most 0 | 0 | drives | tt | schematic | CI of 85727a4 | met |
+| switch_closure | at most 4 | 2.3199 | ns | ss_hot | schematic | CI of 85727a4 | met |
+| switch_edge | at most 1 | 0.96351 | ns | ss_hot | schematic | CI of 85727a4 | met |
+| switch_glitch | at most 10 | 0.030416 | % | ff_cold | schematic | CI of 85727a4 | met |
+| switch_top_lead | at least 0 | 1.0492 | ns | ff_cold | schematic | CI of 85727a4 | met |
+| comp_decision | at most 4 | 2.3867 | ns | ss_hot | schematic | CI of 85727a4 | met |
+| comp_dout | at most 4 | 2.6595 | ns | ss_hot | schematic | CI of 85727a4 | met |
+| comp_aperture | at most 0.4 | 0.32812 | ns | ss_hot | schematic | CI of 85727a4 | met |
+| comp_ladder_current | at most 10 | 8.3542 | uA | ff_cold | schematic | CI of 85727a4 | met |
+| comp_tap_kick | at most 25000 | 301 | uV | ss_hot | schematic | CI of 85727a4 | met |
+| ota_swing_gain | at least 72 | 76.887 | dB | ss_hot | schematic | CI of 85727a4 | met |
+| settle_step | at least 1.98, at most 2.02 | 1.9968 | V | ff_cold | extracted MDAC core, schematic neighbours | CI of 85727a4 | met |
+| bias_live_current | at least 6, at most 14 | 7.4859 | uA | ss_cold | schematic | CI of 85727a4 | met |
+| conversion_rounding | at most 0.5 | 0.4608 | LSB | tt vin=0.5009 | extracted MDAC core, schematic neighbours | CI of 85727a4 | met |
+| strobe_shift | at most 50 | 19.618 | mV | ff_cold vin=-0.9613 | extracted MDAC core, schematic neighbours | CI of 85727a4 | met |
 <!-- end of the part generated by scripts/datasheet_table.py -->
 
-Three rows are open. model_match (the model against the transistors on the inputs of conversion_corners) has
-no bench yet. clock_sum_top_skew misses its 0.1 ns at every corner, and the stretch row ota_gain reaches 79.36
-dB at ss_hot against 80 dB. The adc_dc deck has changed since the CI of 6f0af01 in its time-step control only
-(410a72a).
+Two rows are missed. clock_sum_top_skew misses its 0.1 ns at every corner, and the stretch row ota_gain
+reaches 79.36 dB at ss_hot against 80 dB. model_match is met at every corner: the model's codes differ from the
+transistors' by at most 1 LSB (tt and ss_hot, at -0.5107 V) and by none at ss_cold and ff_cold.
 
 ![Spectrum](datasheet_spectrum.png)
 
@@ -224,7 +223,7 @@ by bisection to 0.5 mV.
 
 The bank offsets are taken from residues at D = +1 only, so they carry the OTA's finite-gain error on the DAC
 term as well. With mismatch, the largest comparator trip offset over 30 fixed-seed samples at each corner is
-28.75 mV (ff_cold, sample 5, schematic, CI of 6f0af01), well inside the 250 mV that the redundancy corrects.
+28.75 mV (ff_cold, sample 5, schematic, CI of 85727a4), well inside the 250 mV that the redundancy corrects.
 
 ### Noise
 
@@ -257,9 +256,9 @@ and the DAC, so its own share is negative.
 
 The sources of the run deliver 5029.9 uW in all. The 1.4 uW beyond the blocks are the share of the input and
 clock sources and the loss in the source resistors of the reference. The control logic is co-simulated as RTL
-and draws no power in the run. The power row of the specification (5.021 mW, CI of 6f0af01) differs by 0.2%.
-This run has the time-step control of 410a72a and uses ngspice's own sparse solver, because KLU finds the
-operating point singular with the 0 V sources in.
+and draws no power in the run. The power row of the specification (5.021 mW, CI of 85727a4) differs by 0.2%.
+This run keeps ngspice's trtol at 7 (`set xtrtol=7`, as adc_dc had it at 410a72a, and no longer has) and uses
+ngspice's own sparse solver, because KLU finds the operating point singular with the 0 V sources in.
 
 ## Production trim
 
@@ -285,7 +284,7 @@ outside 0 to 15. One code moves the gain by 0.0808% in the design and by 0.093% 
 gives +0.66% and code 15 gives -0.56%, and the held codes of this design are 8 (bank A) and 7 (bank B).
 
 The procedure expects a converter that repeats its codes. It has been run only on noiseless simulations. On
-the model of the extracted core at tt and 25 C it keeps the held codes (trim_procedure row, CI of 6f0af01),
+the model of the extracted core at tt and 25 C it keeps the held codes (trim_procedure row, CI of 85727a4),
 and on the extraction of 06165e1 it did so in 220 conversions. On silicon, noise makes the codes near a
 transition vary, and the procedure does not yet repeat conversions to average it. The same procedure on the
 transistor converter (`make trim-procedure`, about 130 conversions) has not been run in full.
@@ -310,5 +309,5 @@ estimated, so operation above 3.3 V is outside the device rating.
 
 The MDAC core measures 500 x 425 um. The OTA lies under the two capacitor banks, which mirror each other about
 its input axis, with the CMFB to its right and the idle switches between the banks. It is DRC clean with the
-PDK's KLayout deck and matches its schematic in LVS (364 devices, CI of 6f0af01). Every bench that contains
+PDK's KLayout deck and matches its schematic in LVS (364 devices, CI of 85727a4). Every bench that contains
 the core simulates its Magic extraction, with each transistor's fingers merged into one device.
