@@ -253,6 +253,13 @@ limit was eased. The last column names the bench, row or run that covers the fin
        input still follows the one before it; about 160 CPU-minutes over the four corners, and the wall time
        of five conversions instead of two. The CI budget stays unmet and is listed.
      - the model_match row at every corner, and the run times that .ci/run prints for each bench
+   * - RV-22
+     - At the hot crossings the converter draws 6.49 to 6.82 mW (ff_hot_low and ss_hot_fast_rc, 3.0 V,
+       125 C), against 4.82 to 5.06 mW before the OTA currents were raised, because the constant-gm current
+       runs high there (up to 15.75 uA) and the OTA follows it. The power row holds at tt alone (5.02 mW).
+     - minor
+     - None needed for the row. The datasheet states the power at the hot crossings.
+     - make crossings-converter (runs/crossings_converter.txt) and the bias_live_current rows of make crossings
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be

@@ -260,6 +260,12 @@ and draws no power in the run. The power row of the specification (5.021 mW, CI 
 This run keeps ngspice's trtol at 7 (`set xtrtol=7`, as adc_dc had it at 410a72a, and no longer has) and uses
 ngspice's own sparse solver, because KLU finds the operating point singular with the 0 V sources in.
 
+The power row of the specification holds at tt alone. At the hot crossings the whole converter draws more,
+because the constant-gm bias current rises there: 6.49 mW at ff_hot_low (fast, 125 C, 3.0 V) and
+6.82 mW at ss_hot_fast_rc (slow transistors with fast passives, 125 C, 3.0 V), each over the 8 inputs of
+conversion_corners (`make crossings-converter` at b67deb5, runs/crossings_converter.txt, extracted MDAC core,
+other blocks schematic). The four signed-off corners other than tt were not measured for power.
+
 ## Production trim
 
 The trim codes are chosen once for each part at production test, at 25 C and AVDD = 3.3 V, and then held on
