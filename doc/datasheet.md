@@ -264,7 +264,8 @@ The power row of the specification holds at tt alone. At the hot crossings the w
 because the constant-gm bias current rises there: 6.49 mW at ff_hot_low (fast, 125 C, 3.0 V) and
 6.82 mW at ss_hot_fast_rc (slow transistors with fast passives, 125 C, 3.0 V), each over the 8 inputs of
 conversion_corners (`make crossings-converter` at b67deb5, runs/crossings_converter.txt, extracted MDAC core,
-other blocks schematic). The four signed-off corners other than tt were not measured for power.
+other blocks schematic). At the other signed-off corners the adc_dc runs of the CI of 85727a4 print 3.49 to
+3.50 mW at ss_cold, 4.96 mW at ss_hot and 5.62 mW at ff_cold (3.6 V), where no row judges them.
 
 ## Production trim
 
