@@ -62,8 +62,9 @@ ss_hot on Magic's own netlist, 0.0047 mV in the same run).
 
 Outside CI, `make crossings` (runs/crossings.txt) was last run at d1763a2 with the drawn core, `make overrange`
 (runs/overrange.txt) at tt, and `make power-blocks` (runs/power_blocks.txt) at cc4ee28. `make
-crossings-converter` (runs/crossings_converter.txt) and `make trim-mismatch` (runs/trim_mismatch.txt) were
-last run on the schematic at d17f882, before the drawn core and the larger OTA currents. The strobe trace of
+crossings-converter` (runs/crossings_converter.txt) at b67deb5 and `make trim-mismatch` (runs/trim_mismatch.txt)
+at b4e9d64 were run with the drawn core too: 16 conversions at the hot crossings within 0.48 LSB, and 29 of 30
+mismatch samples choosing codes 7 or 8 and 6 or 7, with one stopped by a collapsed time step. The strobe trace of
 one conversion at tt (runs/strobe_trace_tt.txt, made by scripts/strobe_trace.py) is also from the schematic.
 
 ## Layout
