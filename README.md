@@ -65,7 +65,7 @@ Outside CI, `make crossings` (runs/crossings.txt) was last run at d1763a2 with t
 crossings-converter` (runs/crossings_converter.txt) at b67deb5 and `make trim-mismatch` (runs/trim_mismatch.txt)
 at b4e9d64 were run with the drawn core too: 16 conversions at the hot crossings within 0.48 LSB, and 29 of 30
 mismatch samples choosing codes 7 or 8 and 6 or 7, with one stopped by a collapsed time step. The strobe trace of
-one conversion at tt (runs/strobe_trace_tt.txt, made by scripts/strobe_trace.py) is also from the schematic.
+one conversion at tt (runs/strobe_trace_tt.txt, made by scripts/strobe_trace.py) is from the schematic, before the core was drawn.
 
 ## Layout
 
