@@ -260,6 +260,12 @@ limit was eased. The last column names the bench, row or run that covers the fin
      - minor
      - None needed for the row. The datasheet states the power at the hot crossings.
      - make crossings-converter (runs/crossings_converter.txt) and the bias_live_current rows of make crossings
+   * - RV-23
+     - On transistors the production trim moves bank A to code 7; clock edges push devices beyond AVDD; fast
+       transistors at 3.6 V, 125 C exceed the stated hot-crossing power.
+     - minor
+     - Documents corrected, circuits unchanged.
+     - datasheet and README
    * - SR-1
      - Mode signals that change half a cycle early would tie the OTA outputs together during phase 11.2, lose
        residue 8 and leave D9 at zero, and would end tracking at the start of phase 7.1. Every code would be

@@ -151,7 +151,10 @@ DVALID low, and DVALID stays low until the first whole conversion after reset.
 
 The HV devices are rated for 3.3 V between gate and source. Every device whose gate sees the full AVDD is
 at least 0.6 um (NMOS) or 0.5 um (PMOS) long, and an AVDD of 3.6 V exceeds that rating, as the fast corner
-of the specification requires. `make gate-lengths` lists every HV device with its length.
+of the specification requires. `make gate-lengths` lists every HV device with its length. Transients go further
+at every supply. At each clock edge the internal nodes of clock_gen_early and clock_gen_gap dip below ground,
+and the comparators' da and db rise above AVDD when the strobe rises, so some devices briefly see more than
+AVDD between gate and source or between drain and source. No lifetime was estimated for these transients.
 
 ## Production trim
 
@@ -219,6 +222,11 @@ extracted core) the first pass measured -0.042% (bank A) and -0.023% (bank B) at
 design step, moved bank A to code 7. The second pass measured the drawn step, 0.093% a code against the design's
 0.0808%, and kept codes 8 and 7 in 220 conversions, so code_error is 0. The model's bank lines also give 8 and
 7, and the interpolation is within 0.01% of the held run.
+
+The trim_procedure figure holds on the model only. On the transistor converter the procedure chooses code 7 for
+bank A instead of the held 8, because the code step at a threshold follows the bank's DAC weight, which on the
+drawn core lies below its gain less one, and the procedure takes the two as equal. The model ties each bank's
+DAC weight to its gain, so the trim_procedure row cannot show this.
 
 ## Model
 
