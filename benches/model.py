@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from command_bench import OUTSIDE_SIGNOFF, BenchError, deck, read_figures, signoff_files, simulate  # noqa: E402
+from command_bench import (OUTSIDE_SIGNOFF, BenchError, deck, read_figures, run_folder, signoff_files,  # noqa: E402
+                           simulate_shared)
 
 WORKERS = 3
 VREF = 1.0
@@ -149,7 +150,7 @@ def block_parameters(results, work):
     """Model parameters from the runs of block_decks, each a command_bench.Run; the noise only if it was run."""
     for name, run in results.items():
         if run.failed:
-            raise BenchError(f"the {name} run failed, see {work / name / 'run.log'}")
+            raise BenchError(f"the {name} run failed, see {run_folder(run, work, name) / 'run.log'}")
     figures = {name: read_figures(run.log) for name, run in results.items()}
 
     parameters, fit_v = gain_parameters(figures["mdac_gain"])
@@ -162,9 +163,14 @@ def block_parameters(results, work):
 
 
 def block_runs(root, header, netlist, work):
+    """The block runs, shared with model_match at the same corner: the first bench to ask runs each."""
     decks = block_decks(root, header, netlist)
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip(decks, pool.map(lambda item: simulate(work / item[0], item[1]), decks.items())))
+        results = dict(zip(decks, pool.map(lambda item: simulate_shared(work, item[1]), decks.items())))
+    for name, run in results.items():
+        source = "run by another bench" if run.reused else f"{run.cpu_s:.1f} CPU-seconds"
+        print(f"{name}: {source}, {run_folder(run, work, name)}")
+    print(f"cpu_s = {sum(run.cpu_s for run in results.values()):.1f}")
     return block_parameters(results, work)
 
 

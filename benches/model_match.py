@@ -9,7 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model  # noqa: E402
-from command_bench import OUTSIDE_SIGNOFF, BenchError, deck, read_figures, signoff_files, simulate  # noqa: E402
+from command_bench import (OUTSIDE_SIGNOFF, BenchError, deck, read_figures, run_folder, signoff_files,  # noqa: E402
+                           simulate, simulate_shared)
 
 WORKERS = int(os.environ.get("MODEL_MATCH_WORKERS", "4"))
 LIMITS = Path("signoff") / "rajca.limits.toml"
@@ -145,16 +146,23 @@ def main():
         print(f"model_match: {error}", file=sys.stderr)
         return 1
 
-    # the converter runs first, the longest, then the short block runs
-    with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip(decks, pool.map(lambda item: simulate(work / item[0], item[1]), decks.items())))
-    for name, run in results.items():
-        print(f"{name}: {run.cpu_s:.1f} CPU-seconds{', failed' if run.failed else ''}")
-    print(f"cpu_s = {sum(run.cpu_s for run in results.values()):.1f}")
+    # the converter runs first, the longest, then the block runs, which the
+    # model bench runs at the same corner: whichever bench asks first runs them
+    def run(item):
+        name, text = item
+        return simulate(work / name, text) if name.startswith("run") else simulate_shared(work, text)
 
-    failed = [name for name, run in results.items() if run.failed]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = dict(zip(decks, pool.map(run, decks.items())))
+    for name, result in results.items():
+        source = "run by another bench" if result.reused else f"{result.cpu_s:.1f} CPU-seconds"
+        print(f"{name}: {source}{', failed' if result.failed else ''}")
+    print(f"cpu_s = {sum(result.cpu_s for result in results.values()):.1f}")
+
+    failed = [name for name, result in results.items() if result.failed]
     for name in failed:
-        print(f"model_match: {failure(name, work / name)}, see {work / name / 'run.log'}", file=sys.stderr)
+        folder = run_folder(results[name], work, name)
+        print(f"model_match: {failure(name, folder)}, see {folder / 'run.log'}", file=sys.stderr)
     if failed:
         return 1
 

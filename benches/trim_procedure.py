@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from command_bench import OUTSIDE_SIGNOFF, BenchError, deck, read_figures, signoff_files, simulate  # noqa: E402
+from command_bench import (OUTSIDE_SIGNOFF, BenchError, deck, read_figures, run_folder, signoff_files,  # noqa: E402
+                           simulate, simulate_shared)
 
 
 def load(name, path):
@@ -120,12 +121,18 @@ def block_runs(root, header, netlist, work, held):
                                header, netlist, root, "print held early final")
     runs["comp_offset"] = deck((root / "benches" / "comp_offset.sp").read_text(),
                                "trim_procedure: comparator trip points", header, netlist, root)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip(runs, pool.map(lambda item: simulate(work / item[0], item[1]), runs.items())))
+    # the runs at the end codes are trim_search's runs at codes 0 and 15, at the
+    # same point, and are run once for both benches
+    def run(item):
+        name, text = item
+        return simulate_shared(work, text) if name in gain_runs else simulate(work / name, text)
 
-    for name, run in results.items():
-        if run.failed:
-            raise BenchError(f"the {name} run failed, see {work / name / 'run.log'}")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = dict(zip(runs, pool.map(run, runs.items())))
+
+    for name, result in results.items():
+        if result.failed:
+            raise BenchError(f"the {name} run failed, see {run_folder(result, work, name) / 'run.log'}")
     figures = {name: read_figures(run.log) for name, run in results.items()}
 
     ends = []

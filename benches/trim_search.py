@@ -8,11 +8,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import command_bench  # noqa: E402
-from command_bench import OUTSIDE_SIGNOFF, read_figures, signoff_files, simulate  # noqa: E402
+from command_bench import OUTSIDE_SIGNOFF, read_figures, run_folder, signoff_files, simulate, simulate_shared  # noqa: E402
 
 CODES = range(16)
 WORKERS = int(os.environ.get("TRIM_SEARCH_WORKERS", "4"))
 STEP_PCT = 0.0808
+# the residues that the model and trim_procedure benches read, so that a code run here is the same deck as
+# trim_procedure's run at that code
+GAIN_PRINTS = "print x1 b1 a1 x2 b2 a2 b3 a3 b4"
 HELD = re.compile(r"^\s*\.param\s+trim_a\s*=\s*(\d+)\s+trim_b\s*=\s*(\d+)\s*$", re.MULTILINE)
 
 
@@ -44,7 +47,7 @@ def code_error(best, held):
 def deck(template, code, header, netlist, root, code_b=None):
     code_b = code if code_b is None else code_b
     template = template.replace(".include $ROOT/spice/trim_held.sp", f".param trim_a={code} trim_b={code_b}")
-    return command_bench.deck(template, f"trim_search codes {code} {code_b}", header, netlist, root)
+    return command_bench.deck(template, f"trim_search codes {code} {code_b}", header, netlist, root, GAIN_PRINTS)
 
 
 def end_point_error(figures, bank):
@@ -113,15 +116,17 @@ def main():
         print(f"codes_outside = {sum(code not in CODES[1:-1] for code, _ in best)}")
         return 0
 
-    jobs = {code: (work / f"code{code:02d}", deck(template, code, header, netlist, root)) for code in CODES}
+    # runs at codes 0 and 15 are also trim_procedure's, at the same point, and are run once for both
+    jobs = {code: deck(template, code, header, netlist, root) for code in CODES}
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs.values())))
+        results = dict(zip(jobs, pool.map(lambda text: simulate_shared(work, text), jobs.values())))
 
     errors = ({}, {})
     for code, run in results.items():
         figures = read_figures(run.log)
         if run.failed or "err_a_pct" not in figures or "err_b_pct" not in figures:
-            print(f"trim_search: simulation of code {code} failed, see {jobs[code][0] / 'run.log'}", file=sys.stderr)
+            folder = run_folder(run, work, f"code{code:02d}")
+            print(f"trim_search: simulation of code {code} failed, see {folder / 'run.log'}", file=sys.stderr)
             return 1
         errors[0][code] = figures["err_a_pct"]
         errors[1][code] = figures["err_b_pct"]

@@ -4,6 +4,10 @@ from collections import defaultdict
 from pathlib import Path
 
 
+# written by benches/command_bench.py beside a command that used shared runs
+SHARED_LIST = "shared_runs.txt"
+
+
 class RunError(Exception):
     pass
 
@@ -20,6 +24,9 @@ def run_seconds(folder):
         if not log.is_file():
             raise RunError(f"{deck} has no run.log beside it")
         seconds.append(log.stat().st_mtime - deck.stat().st_mtime)
+    if not seconds and (folder / SHARED_LIST).is_file():
+        # every run of the command is shared, and counted once under spec/shared
+        return []
     if not seconds:
         command, log = folder / "command.log.cmd", folder / "command.log"
         if not (command.is_file() and log.is_file()):

@@ -64,3 +64,15 @@ def test_missing_or_empty_folder_fails(tmp_path):
     assert bench_time.main([str(tmp_path / "absent")]) == 1
     (tmp_path / "spec" / "logic").mkdir(parents=True)
     assert bench_time.main([str(tmp_path / "spec")]) == 1
+
+
+def test_a_command_whose_runs_are_all_shared_counts_none(tmp_path):
+    spec = tmp_path / "spec"
+    deck_run(spec / "shared" / "0123456789abcdef", 1000, 300)
+    written(spec / "trim_search" / "tt_temp_25" / "command.log.cmd", 1000)
+    written(spec / "trim_search" / "tt_temp_25" / "command.log", 1400)
+    written(spec / "trim_search" / "tt_temp_25" / bench_time.SHARED_LIST, 1400)
+
+    times = bench_time.bench_times(spec)
+    assert times["shared"] == [1, pytest.approx(5.0)]
+    assert times["trim_search"] == [0, 0.0]

@@ -56,3 +56,54 @@ def test_outside_signoff_gives_no_files(monkeypatch):
     assert command_bench.signoff_files("bench") == ("x", "x", Path("x"))
     monkeypatch.delenv("SIGNOFF_DIR")
     assert command_bench.signoff_files("bench") is None
+
+
+# runs that benches share
+
+def shared_deck(folder, title, comment="* cells of one bench", r2="3k"):
+    """An RC deck that includes a netlist of its own run folder, as a command bench's deck does."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(f"{comment}\nr2 b 0 {r2}\n")
+    return f"{title}\n.include {folder / 'cells.spice'}\nv1 a 0 dc 1\nr1 a b 1k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
+
+
+def test_digest_ignores_titles_and_comments_but_not_the_circuit(tmp_path):
+    first = shared_deck(tmp_path / "a", "model: a run")
+    same = shared_deck(tmp_path / "b", "model_match: the same run", "* cells of another bench")
+    other = shared_deck(tmp_path / "c", "model: a run", r2="1k")
+    assert command_bench.deck_digest(first) == command_bench.deck_digest(same)
+    assert command_bench.deck_digest(first) != command_bench.deck_digest(other)
+
+
+def test_a_shared_deck_runs_once_and_is_read_by_the_next_bench(tmp_path, monkeypatch):
+    spec = tmp_path / "spec"
+    runs = []
+    real = command_bench.simulate
+
+    def counted(folder, text):
+        runs.append(folder)
+        return real(folder, text)
+
+    monkeypatch.setattr(command_bench, "simulate", counted)
+    first = command_bench.simulate_shared(spec / "model" / "tt", shared_deck(spec / "model" / "tt", "model: a run"))
+    again = command_bench.simulate_shared(spec / "model_match" / "tt",
+                                          shared_deck(spec / "model_match" / "tt", "model_match: a run"))
+    other = command_bench.simulate_shared(spec / "model_match" / "tt",
+                                          shared_deck(spec / "model_match" / "tt", "model_match: a run", r2="1k"))
+    assert len(runs) == 2 and not first.reused and again.reused and not other.reused
+    assert first.folder == again.folder != other.folder and first.folder.parent == spec / "shared"
+    assert command_bench.read_figures(again.log)["vb"] == pytest.approx(0.75)
+    assert command_bench.read_figures(other.log)["vb"] == pytest.approx(0.5)
+    assert again.cpu_s == 0 and first.cpu_s >= 0
+    listing = (spec / "model_match" / "tt" / command_bench.SHARED_LIST).read_text().splitlines()
+    assert listing == [f"{first.folder} read", f"{other.folder} ran"]
+    assert command_bench.run_folder(first, spec / "model" / "tt", "x") == first.folder
+    assert command_bench.run_folder(command_bench.Run(False, "", 0.0), spec, "x") == spec / "x"
+
+
+def test_a_failed_shared_run_fails_for_every_bench(tmp_path):
+    spec = tmp_path / "spec"
+    text = shared_deck(spec / "model" / "tt", "model: a run").replace("print vb", "print vb\nquit 1")
+    first = command_bench.simulate_shared(spec / "model" / "tt", text)
+    again = command_bench.simulate_shared(spec / "model_match" / "tt", text)
+    assert first.failed and again.failed and again.reused

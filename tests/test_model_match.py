@@ -240,7 +240,16 @@ def run_main(monkeypatch, tmp_path, capsys, shift=0, failed=()):
     def simulate(folder, text):
         return Run(folder.name in failed, logs[folder.name], 1.0)
 
+    # the block runs are shared with the model bench; the stand-in knows them by their titles
+    titles = {"model: mdac_gain at the held codes": "mdac_gain", "model: mdac_settle": "mdac_settle",
+              "model: comparator trip points": "comp_offset"}
+
+    def simulate_shared(work, text):
+        name = titles[text.splitlines()[0]]
+        return Run(name in failed, logs[name], 1.0, tmp_path / "shared" / name)
+
     monkeypatch.setattr(model_match, "simulate", simulate)
+    monkeypatch.setattr(model_match, "simulate_shared", simulate_shared)
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -194,7 +194,8 @@ build/trim_procedure/.
 The bench `trim_procedure` (benches/trim_procedure.py) runs the same procedure from the held codes on the
 real-number model of the next section, at tt, 25 C and 3.3 V. The model is parameterised for any pair of trim
 codes from five block runs on the extracted core, two at a time: mdac_gain with both banks at code 0, at code 15
-and at the held codes, mdac_settle and comp_offset. A set trim bit joins its units to Cf, so 1/(gain - 1) of
+and at the held codes, mdac_settle and comp_offset. The runs at codes 0 and 15 are trim_search's runs at those
+codes, run once for both benches. A set trim bit joins its units to Cf, so 1/(gain - 1) of
 each bank, which is Cf over Cs, is interpolated linearly in its own code between the runs at 0 and 15, and so is
 the offset. The run at the held codes gives the transfer parameters and checks the interpolation. Settling and
 thresholds are derived as in the model bench. The noise is left out, because the procedure bisects to
@@ -245,7 +246,9 @@ Every output stops short of its target by settle_left times its step. D is +1 ab
 threshold_lo and -1 below. The noise is drawn once a sample from $dist_normal with a fixed seed.
 
 The bench `model` (benches/model.py) takes each parameter from block runs at the corner, at most three at
-once, and passes them to the model as plusargs. A parameter that a run does not print stops the bench.
+once, and passes them to the model as plusargs. A parameter that a run does not print stops the bench. The
+block runs are shared with model_match at the same corner: each is run once in a signoff run, by the bench
+that asks first (see Shared runs).
 
 | Parameter | Block run | Derivation |
 |---|---|---|
@@ -275,7 +278,8 @@ after the last. Two runs of benches/model_match.sp convert five inputs each on t
 before the run's share of the list (from reset, only to lead in), then four inputs of the list. The runs keep
 the sources, options and step limit of adc_dc, and each input steps in the middle of phase 1 of cycle 10 of
 the conversion before it, far from any sampling edge. The two runs and the model's block runs share one pool of
-4 workers (MODEL_MATCH_WORKERS sets another number). The model then converts the last input and the whole list
+4 workers (MODEL_MATCH_WORKERS sets another number); the block runs are those of the model bench at the same
+corner, run once for both benches. The model then converts the last input and the whole list
 after it in one Icarus run, one DC level a conversion, so that every input follows the same input as on
 transistors. It converts without its noise estimate, because the transistors' transient has no noise, so the
 noise run is left out. The bench stops with an error when any run fails, or when a code is missing, is not an
@@ -287,7 +291,7 @@ conversion after the one before.
 | diff_lsb | largest code difference over the 8 inputs, the figure of the model_match row |
 | lead_diff_lsb | the same for the two lead-in conversions, which start from reset on transistors and follow another input in the model |
 | points_per_us | time points per simulated microsecond, mean of the two transistor runs |
-| cpu_s | CPU time of every ngspice run of the bench |
+| cpu_s | CPU time of every ngspice run that the bench made itself; a shared block run counts in the bench that made it |
 
 The plan had 8 runs of two conversions, for the wall time of two conversions. With trtol at 1 such a pair takes
 about 7.5 CPU-minutes at tt, so the row would cost about 250 CPU-minutes over the four corners, against about
@@ -335,8 +339,9 @@ list.
 
 `make convert` builds the verilated control logic and runs the whole converter through `signoff sim`.
 `bash .ci/run` installs the packages, builds, runs `make test` and `make extract`, and then `signoff run` on
-every configuration in signoff/. It then prints the run time of each bench, summed over its simulator runs from the run folders
-(scripts/bench_time.py), and the CPU time of the whole run.
+every configuration in signoff/ at once, printing each one's output when all have ended. It then prints the run
+time of each bench, summed over its simulator runs from the run folders (scripts/bench_time.py, with the shared
+runs under `shared`), and the CPU time of the whole run.
 
 | Target | What it does |
 |---|---|
@@ -357,6 +362,16 @@ every configuration in signoff/. It then prints the run time of each bench, summ
 | `make datasheet-plots` | the datasheet figures, from that record, the deck of one mdac_settle run at ss_hot and an Icarus run of rajca_ctrl |
 | `make datasheet-table` | the row tables of the datasheet, from runs/signoff_table.md and the configuration |
 | `make overrange` | inputs of plus and minus 1.3 V, each followed by an ordinary input, converted back to back at tt, recorded in runs/overrange.txt |
+
+### Shared runs
+
+The command benches model, model_match, trim_procedure and trim_search run some decks that are the same at the
+same point: the block runs of the model at each corner, and mdac_gain at trim codes 0 and 15 at tt and 25 C.
+benches/command_bench.py runs such a deck once in a signoff run, in spec/shared/ under a digest of the deck
+without its title and comments, with the text of every file that it includes. The first bench to ask runs it;
+a bench that asks while it runs waits on the folder's lock and then reads its log, and prints that the run was
+made by another bench. A failed run fails every bench that reads it. Each command folder lists the shared runs
+that it used, and whether it ran or read them, in shared_runs.txt.
 
 ## Planted faults
 
