@@ -72,8 +72,10 @@ save xadc.outp xadc.outn xadc.p1e xadc.p2e xadc.strobe
 * from taking the large steps across fast edges that get rejected (0.7 ns
 * still stopped three ff_cold inputs, doc/failures/adc_timestep.md)
 * ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are
-* present, and it stays at 1: 3 and 7 took fewer time points but moved ff_cold
-* codes from a reference run, and 7 stopped tt inputs (doc/failures/adc_timestep.md)
+* present; 3, still below the 7 of the MDAC benches that set the gains, takes a
+* quarter fewer time points and gave the codes of trtol 1 in every run tried,
+* where 7 stopped tt inputs (doc/failures/adc_timestep.md)
+set xtrtol=3
 tran 5n 2540n 0 0.5n
 
 * power of every source over one whole conversion, cycle 0 to cycle 0

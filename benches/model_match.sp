@@ -68,6 +68,8 @@ save inp_src inn_src dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout
 * reset to the DVALID of the last conversion, 12 cycles apart
 let conversions = 2
 let tstop = 2540e-9 + (conversions - 1) * 12 * 166.667e-9
+* trtol 3 in place of the 1 that the XSPICE devices impose, as in adc_dc
+set xtrtol=3
 tran 5n $&tstop 0 0.5n
 let points_per_us = length(time) / (1e6 * tstop)
 print points_per_us

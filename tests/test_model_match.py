@@ -164,7 +164,7 @@ def test_deck_made_for_a_run():
     assert text.index("/run/header.spice") < text.index("/run/cells.spice") < text.index("/project/spice/rajca.sp")
     assert "$ROOT" not in text and 'simulation="/project/build/rtl/rajca_ctrl_cosim.so"' in text
     assert text.count(".control\nset num_threads=1\n") == 1
-    assert "xtrtol" not in text
+    assert text.count("\nset xtrtol=3\n") == 1
 
 
 def test_deck_without_its_lines_fails():

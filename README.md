@@ -57,8 +57,11 @@ The four planted faults were caught. The run took 4943 s of wall time and 565 CP
 165 s system) on 8 cores, against the 200 CPU-minutes and 30 minutes that CI aims at; the whole-converter
 runs of adc_dc and model_match take most of it (the run times that .ci/run printed: model_match 284.6, adc_dc
 154.9, trim_search 88.5, model 78.9 and comp_offset 74.3 minutes, with up to 16 simulations sharing the 8
-cores). signoff/mdac_core.toml signs off the drawn core itself (DRC, LVS, extraction, and core_settling at
-ss_hot on Magic's own netlist, 0.0047 mV in the same run).
+cores). The clean-clone CI of 48d6956 printed the same worst figures, but took 7858 s and 936 CPU-minutes on a
+more loaded machine, past the 7200 s that CI gets; since then the benches share their common block runs and
+adc_dc and model_match run at trtol 3 (signoff/pending, ci_cpu_time). signoff/mdac_core.toml signs off the
+drawn core itself (DRC, LVS, extraction, and core_settling at ss_hot on Magic's own netlist, 0.0047 mV in the CI
+of 85727a4).
 
 Outside CI, `make crossings` (runs/crossings.txt) was last run at d1763a2 with the drawn core, `make overrange`
 (runs/overrange.txt) at tt, and `make power-blocks` (runs/power_blocks.txt) at cc4ee28. `make
@@ -293,9 +296,10 @@ conversion after the one before.
 | points_per_us | time points per simulated microsecond, mean of the two transistor runs |
 | cpu_s | CPU time of every ngspice run that the bench made itself; a shared block run counts in the bench that made it |
 
-The plan had 8 runs of two conversions, for the wall time of two conversions. With trtol at 1 such a pair takes
-about 7.5 CPU-minutes at tt, so the row would cost about 250 CPU-minutes over the four corners, against about
-160 for two runs of five, whose wall time is that of five conversions.
+The plan had 8 runs of two conversions, for the wall time of two conversions. With trtol at 1, as the decks had
+it then, such a pair takes about 7.5 CPU-minutes at tt, so the row would cost about 250 CPU-minutes over the four
+corners, against about 160 for two runs of five, whose wall time is that of five conversions. adc_dc and
+model_match now run at trtol 3, with a quarter fewer time points (doc/failures/adc_timestep.md).
 
 ## Logic testbench
 

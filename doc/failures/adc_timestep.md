@@ -58,4 +58,38 @@ neighbours and the extracted core of 410a72a, one thread a run, with the deck's 
 Every other input gave the same code under every setting. The reference run agrees with trtol 1, and xtrtol 3
 and 7 moved the ff_cold code by one, so the looser control costs accuracy at an input that lies near a code
 edge, while the model_match row needs the transistor codes within 1 LSB of the model. The breakpoints that keep
-7 from stopping also take back its saving. The deck keeps trtol 1.
+7 from stopping also take back its saving. The deck kept trtol 1 until the CI time forced the choice (below).
+
+## A longer step limit with breakpoints at the edges
+
+About 41% of the accepted steps of a tt conversion are the 0.5 ns limit itself (10434 points, tt, 0.1289 V, drawn
+core of 48d6956, one thread), so the limit looked like the cost. The deck was tried with breakpoints every
+0.25 ns for 8 ns after each CLK edge, as in mdac_gain, and a limit of 1 ns or 2 ns instead of 0.5 ns, at tt and
+ff_cold at -0.9613, -0.7421, -0.5107 and -0.2563 V (`signoff sim signoff/rajca.toml adc_dc`, scratch copies).
+
+| Setting | Time points per us, tt | Time points per us, ff_cold | Codes | Stops |
+|---|---|---|---|---|
+| 0.5 ns, as kept (CI of 48d6956) | 4103 to 4116 | 4450 to 4462 | 20, 132, 251, 381 and 20, 132, 250, 380 | none |
+| breakpoints, 2 ns | 4104 to 4119 | 4428 to 4441 | the same | none |
+| breakpoints, 1 ns | 4498 to 4512 | 4826 to 4851 | the same | none |
+
+The step stays at about 0.5 ns in the quiet parts of each phase without the limit, so it is the error control at
+trtol 1 that sets it there, and the breakpoints only add points. The deck keeps the 0.5 ns limit.
+
+## trtol 3 for the CI time
+
+The clean-clone CI of 48d6956 took 7858 s of wall time, past the 7200 s that CI gets, with the whole-converter
+runs of adc_dc and model_match the largest share. adc_dc and model_match now set `xtrtol=3`. That is still
+tighter than the trtol of 7 at which the MDAC benches (mdac_gain, mdac_settle, trim_search), which have no
+XSPICE device, set the gains and the trim. Runs with it on the drawn core of 8913217 (scratch copies, one thread
+a run, `signoff sim`):
+
+| Runs | Time points per us | Codes against trtol 1 (CI of 48d6956) | Stops |
+|---|---|---|---|
+| adc_dc at tt, 0.1289, 0.2477, 0.4831, 0.7254, 0.9548 V | 3113 to 3118 (4104 to 4117) | the same | none |
+| adc_dc at ff_cold, the same five inputs | 3361 to 3381 (4443 to 4467) | the same; 0.4831 V, which CI does not convert there, gave 759, as at tt | none |
+| model_match at tt, ss_cold, ss_hot, ff_cold | 3097, 3043, 2817, 3355 (4078, 4056, 3690, 4423) | the same, but at ff_cold -0.5107 V after -0.7421 V (251, was 250) and -0.2563 V from reset (381, was 380) | none |
+
+Both moved codes are at inputs that lie near a code edge (ideal 250.52 and 380.77), and each moved to the code
+nearer the ideal. model_match then prints 1, 0, 1 and 1 LSB at tt, ss_cold, ss_hot and ff_cold (was 1, 0, 1
+and 0), within its 1 LSB. The power at tt moves by 0.06% (5.0236 against 5.0205 mW at 0.1289 V).
